@@ -1,0 +1,150 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+BITS = 16
+STROBE_NS = 4.5
+RESIDUAL_LIMIT_PCT = 5.0
+
+
+class CheckError(ValueError):
+    pass
+
+
+def read_waves(path):
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise CheckError(f"{path}: cannot read ({error.strerror})") from error
+    if not lines:
+        raise CheckError(f"{path}: empty")
+    names = lines[0].split()
+    expected = ["time", "clk", "sleep_req", "ready"] + [f"dout{b}" for b in range(BITS)]
+    # wrdata writes v(x) as x once wr_vecnames is set
+    names = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name for name in names]
+    if names != expected:
+        raise CheckError(f"{path}: columns {names}, expected {expected}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            raise CheckError(f"{path}:{number}: not a row of numbers") from None
+        if len(values) != len(names):
+            raise CheckError(f"{path}:{number}: {len(values)} columns, expected {len(names)}")
+        rows.append(values)
+    data = np.array(rows)
+    if len(data) < 2 or not np.isfinite(data).all() or not (np.diff(data[:, 0]) > 0).all():
+        raise CheckError(f"{path}: time is not increasing or values are not finite")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def read_flags(path):
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise CheckError(f"{path}: cannot read ({error.strerror})") from error
+    flags = {}
+    for number, line in enumerate(lines, start=1):
+        name, equals, value = line.partition("=")
+        try:
+            flags[name.strip()] = float(value)
+        except ValueError:
+            raise CheckError(f"{path}:{number}: not 'name = number'") from None
+        if not equals or not math.isfinite(flags[name.strip()]):
+            raise CheckError(f"{path}:{number}: not 'name = number'")
+    return flags
+
+
+def level(waves, time_ns, supply):
+    time = waves["time"]
+    at = time_ns * 1e-9
+    if not time[0] <= at <= time[-1]:
+        raise CheckError(f"strobe at {time_ns} ns lies outside the run")
+    return [int(np.interp(at, time, waves[f"dout{b}"]) > 0.5 * supply) for b in range(BITS)]
+
+
+def bit_errors(waves, reads, supply):
+    errors = 0
+    for edge_ns, word in reads:
+        bits = level(waves, edge_ns + STROBE_NS, supply)
+        errors += sum(bit != (word >> b) & 1 for b, bit in enumerate(bits))
+    return errors
+
+
+def settle_time(wave, time, start, stop, threshold):
+    """Last crossing of threshold in [start, stop], or start when there is none."""
+    window = (time >= start) & (time <= stop)
+    above = wave[window] > threshold
+    changes = np.flatnonzero(above[1:] != above[:-1])
+    if not len(changes):
+        return start
+    index = np.flatnonzero(window)[changes[-1]]
+    t0, t1, v0, v1 = time[index], time[index + 1], wave[index], wave[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def wake_time(waves, wake, supply):
+    """From the wake request to the slowest dout bit of the first read after wake, in ns."""
+    edge = wake["edge_ns"]
+    if level(waves, edge + STROBE_NS, supply) != [(wake["word"] >> b) & 1 for b in range(BITS)]:
+        return None
+    time = waves["time"]
+    request = settle_time(waves["sleep_req"], time, (wake["request_ns"] - 2) * 1e-9,
+                          (wake["request_ns"] + 2) * 1e-9, 0.5 * supply)
+    done = max(settle_time(waves[f"dout{b}"], time, edge * 1e-9, (edge + STROBE_NS) * 1e-9, 0.5 * supply)
+               for b in range(BITS))
+    return (done - request) * 1e9
+
+
+def check(waves, flags, expect):
+    for name in ("supply", "pattern_errors_op", "pattern_errors_release", "residual_pct"):
+        if name not in flags:
+            raise CheckError(f"flags lack {name}")
+    supply = flags["supply"]
+    figures = {"function_errors": bit_errors(waves, expect["function"], supply)}
+
+    # the sleep figures stand only on a settled, correctly stored start
+    settled = (flags["pattern_errors_op"] == 0 and flags["pattern_errors_release"] == 0
+               and abs(flags["residual_pct"]) <= RESIDUAL_LIMIT_PCT)
+    if settled:
+        figures["retention_errors"] = bit_errors(waves, expect["retention"], supply)
+        wake = wake_time(waves, expect["wake"], supply)
+        if wake is not None:
+            figures["wake_ns"] = wake
+    return figures, settled
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Readback, retention and wake figures of the macro bench.")
+    parser.add_argument("--expect", default="benches/macro.expect.json")
+    parser.add_argument("--run", default=os.environ.get("SIGNOFF_DIR") or ".")
+    args = parser.parse_args(argv)
+    run = Path(args.run)
+    try:
+        try:
+            expect = json.loads(Path(args.expect).read_text())
+        except (OSError, ValueError) as error:
+            raise CheckError(f"{args.expect}: {error}") from error
+        figures, settled = check(read_waves(run / "dout.txt"), read_flags(run / "flags.txt"), expect)
+    except CheckError as error:
+        print(f"macro_check: {error}", file=sys.stderr)
+        return 1
+    if not settled:
+        print("macro_check: the sleep did not start from the settled, stored pattern; "
+              "retention and wake are void", file=sys.stderr)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

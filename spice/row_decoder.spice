@@ -1,0 +1,104 @@
+* solsleepram row decoder and access control
+
+* control gates, sized at the instance
+.subckt rd_inv a y vdd vss wn=0.42 wp=0.84
+xmp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*0.29}
++ pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmn y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*0.29}
++ pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends rd_inv
+
+.subckt rd_nand2 a b y vdd vss wn=0.84 wp=0.84
+xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*0.29}
++ pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*0.29}
++ pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmna y a n1 vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*0.29}
++ pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmnb n1 b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*0.29}
++ pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends rd_nand2
+
+.subckt rd_nand3 a b c y vdd vss wn=1.2 wp=0.84
+xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*0.29}
++ pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*0.29}
++ pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmpc y c vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*0.29}
++ pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmna y a n1 vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*0.29}
++ pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmnb n1 b n2 vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*0.29}
++ pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmnc n2 c vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*0.29}
++ pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends rd_nand3
+
+.subckt row_decoder clk a0 a0b a1 a1b a2 a2b a3 a3b en we web rdy sleep
++ lclk lclkb pre_b wen sae cut
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss
+
+* clock buffer
+xck1 clk clkb1 vdd vss rd_inv wn=0.84 wp=1.68
+xck2 clkb1 ck vdd vss rd_inv wn=2 wp=4
+cckw ck vss 20f
+
+* latch clock, opens the input latches only after wordlines and drivers are off
+xld1 ck ld1 vdd vss rd_inv wn=0.42 wp=0.84
+xld2 ld1 ld2 vdd vss rd_inv wn=0.42 wp=0.84
+xld3 ld2 ld3 vdd vss rd_inv wn=0.42 wp=0.84
+xld4 ld3 ld4 vdd vss rd_inv wn=0.42 wp=0.84
+xld5 ld4 ckd_b vdd vss rd_inv wn=0.42 wp=0.84
+xlclk clkb1 ckd_b lclk vdd vss rd_nand2 wn=2 wp=2
+xlclkb lclk lclkb vdd vss rd_inv wn=1.5 wp=3
+
+* sleep
+xsl sleep sleep_b vdd vss rd_inv wn=0.84 wp=1.68
+
+* access qualifiers, steady while the latches are closed
+xacc1 en rdy acc_b vdd vss rd_nand2
+xacc2 acc_b acc vdd vss rd_inv
+xrd1 acc web rdacc_b vdd vss rd_nand2
+xrd2 rdacc_b rdacc vdd vss rd_inv
+
+* sense enable: chain delay from the clock, reads only, ends at the falling edge
+xchain ck ckd2 vdd vss delay_chain
+xsae1 ckd2 ck rdacc sae_b vdd vss rd_nand3 wn=1.5 wp=1.5
+xsae2 sae_b sae vdd vss rd_inv wn=4 wp=8
+csaew sae vss 20f
+
+* bitline pass cut at sense and in sleep
+xcut sae_b sleep_b cut vdd vss rd_nand2 wn=3 wp=3
+
+* wordline enable, ends at sae for reads
+xwle1 ck acc sae_b wlen_b vdd vss rd_nand3 wn=1.5 wp=1.5
+xwle2 wlen_b wlen vdd vss rd_inv wn=2 wp=4
+
+* write enable, high phase of a write
+xwen1 ck acc we wen_b vdd vss rd_nand3 wn=1.5 wp=1.5
+xwen2 wen_b wen vdd vss rd_inv wn=3 wp=6
+
+* precharge, on while the latches are open and never in sleep
+xpre lclkb sleep_b pre_b vdd vss rd_nand2 wn=3 wp=3
+
+* predecode and wordline drivers
+xpdlo a0 a0b a1 a1b plo0 plo1 plo2 plo3 vdd vss predecoder
+xpdhi a2 a2b a3 a3b phi0 phi1 phi2 phi3 vdd vss predecoder
+xwl0 plo0 phi0 wlen wl0 vdd vss wl_driver
+xwl1 plo1 phi0 wlen wl1 vdd vss wl_driver
+xwl2 plo2 phi0 wlen wl2 vdd vss wl_driver
+xwl3 plo3 phi0 wlen wl3 vdd vss wl_driver
+xwl4 plo0 phi1 wlen wl4 vdd vss wl_driver
+xwl5 plo1 phi1 wlen wl5 vdd vss wl_driver
+xwl6 plo2 phi1 wlen wl6 vdd vss wl_driver
+xwl7 plo3 phi1 wlen wl7 vdd vss wl_driver
+xwl8 plo0 phi2 wlen wl8 vdd vss wl_driver
+xwl9 plo1 phi2 wlen wl9 vdd vss wl_driver
+xwl10 plo2 phi2 wlen wl10 vdd vss wl_driver
+xwl11 plo3 phi2 wlen wl11 vdd vss wl_driver
+xwl12 plo0 phi3 wlen wl12 vdd vss wl_driver
+xwl13 plo1 phi3 wlen wl13 vdd vss wl_driver
+xwl14 plo2 phi3 wlen wl14 vdd vss wl_driver
+xwl15 plo3 phi3 wlen wl15 vdd vss wl_driver
+
+.ends row_decoder

@@ -1,0 +1,122 @@
+* solsleepram: 16 x 16 6T SRAM macro with a clamped retention rail
+* the testbench supplies the model card sleep_sequencer (d_cosim of the compiled sequencer)
+
+.include row_decoder.spice
+.include column.spice
+
+.subckt solsleepram clk en we addr0 addr1 addr2 addr3
++ din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
++ sleep_req rst_n ready vdda vdd vss
+
+* sleep sequencer through its logic bridges
+* the Icarus shim gives 0 on its outputs at t=0 and in an operating point, so the
+* asynchronous reset state of the RTL is applied here as well
+aseq_in [clk rst_n sleep_req] [seq_clk seq_rst_n seq_req] seq_adc
+aseq [seq_clk seq_rst_n seq_req] [seq_sleep_q seq_iso_q seq_ready_q] sleep_sequencer
+aseq_rs [seq_sleep_q ~seq_rst_n] seq_sleep_d seq_or
+aseq_ri [seq_iso_q ~seq_rst_n] seq_iso_d seq_or
+aseq_rr [seq_ready_q seq_rst_n] seq_ready_d seq_and
+aseq_out [seq_sleep_d seq_iso_d seq_ready_d] [seq_sleep seq_iso seq_ready] seq_dac
+.model seq_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
+.model seq_or d_or(rise_delay=10p fall_delay=10p input_load=1f)
+.model seq_and d_and(rise_delay=10p fall_delay=10p input_load=1f)
+.model seq_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=50p t_fall=50p)
+
+* sequencer output buffers
+xsb1 seq_sleep sleep_n vdd vss rd_inv
+xsb2 sleep_n sleep vdd vss rd_inv wn=1 wp=2
+xib1 seq_iso iso_n vdd vss rd_inv
+xib2 iso_n iso vdd vss rd_inv wn=1 wp=2
+xrb1 seq_ready ready_n vdd vss rd_inv
+xrb2 ready_n ready_i vdd vss rd_inv
+xrb3 ready_i ready_o vdd vss rd_inv wn=0.84 wp=1.68
+xrb4 ready_o ready vdd vss rd_inv wn=1 wp=2
+
+* input latches, transparent while lclk is low
+xlen en en_l en_lb lclk lclkb vdd vss latch
+xlwe we we_l we_lb lclk lclkb vdd vss latch
+xlrdy ready_i rdy_l rdy_lb lclk lclkb vdd vss latch
+xla0 addr0 a0 a0b lclk lclkb vdd vss latch
+xla1 addr1 a1 a1b lclk lclkb vdd vss latch
+xla2 addr2 a2 a2b lclk lclkb vdd vss latch
+xla3 addr3 a3 a3b lclk lclkb vdd vss latch
+xld0 din0 d0 db0 lclk lclkb vdd vss latch
+xld1 din1 d1 db1 lclk lclkb vdd vss latch
+xld2 din2 d2 db2 lclk lclkb vdd vss latch
+xld3 din3 d3 db3 lclk lclkb vdd vss latch
+xld4 din4 d4 db4 lclk lclkb vdd vss latch
+xld5 din5 d5 db5 lclk lclkb vdd vss latch
+xld6 din6 d6 db6 lclk lclkb vdd vss latch
+xld7 din7 d7 db7 lclk lclkb vdd vss latch
+xld8 din8 d8 db8 lclk lclkb vdd vss latch
+xld9 din9 d9 db9 lclk lclkb vdd vss latch
+xld10 din10 d10 db10 lclk lclkb vdd vss latch
+xld11 din11 d11 db11 lclk lclkb vdd vss latch
+xld12 din12 d12 db12 lclk lclkb vdd vss latch
+xld13 din13 d13 db13 lclk lclkb vdd vss latch
+xld14 din14 d14 db14 lclk lclkb vdd vss latch
+xld15 din15 d15 db15 lclk lclkb vdd vss latch
+
+* decoder and control
+xrow clk a0 a0b a1 a1b a2 a2b a3 a3b en_l we_l we_lb rdy_l sleep
++ lclk lclkb pre_b wen sae cut
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss row_decoder
+
+* estimated wordline wire loads
+cwl0 wl0 vss 12f
+cwl1 wl1 vss 12f
+cwl2 wl2 vss 12f
+cwl3 wl3 vss 12f
+cwl4 wl4 vss 12f
+cwl5 wl5 vss 12f
+cwl6 wl6 vss 12f
+cwl7 wl7 vss 12f
+cwl8 wl8 vss 12f
+cwl9 wl9 vss 12f
+cwl10 wl10 vss 12f
+cwl11 wl11 vss 12f
+cwl12 wl12 vss 12f
+cwl13 wl13 vss 12f
+cwl14 wl14 vss 12f
+cwl15 wl15 vss 12f
+
+* array
+xcol0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_b wen d0 db0 sae cut iso dout0 vvdd vdda vdd vss column
+xcol1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_b wen d1 db1 sae cut iso dout1 vvdd vdda vdd vss column
+xcol2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_b wen d2 db2 sae cut iso dout2 vvdd vdda vdd vss column
+xcol3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_b wen d3 db3 sae cut iso dout3 vvdd vdda vdd vss column
+xcol4 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_b wen d4 db4 sae cut iso dout4 vvdd vdda vdd vss column
+xcol5 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_b wen d5 db5 sae cut iso dout5 vvdd vdda vdd vss column
+xcol6 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_b wen d6 db6 sae cut iso dout6 vvdd vdda vdd vss column
+xcol7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_b wen d7 db7 sae cut iso dout7 vvdd vdda vdd vss column
+xcol8 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_b wen d8 db8 sae cut iso dout8 vvdd vdda vdd vss column
+xcol9 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_b wen d9 db9 sae cut iso dout9 vvdd vdda vdd vss column
+xcol10 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_b wen d10 db10 sae cut iso dout10 vvdd vdda vdd vss column
+xcol11 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_b wen d11 db11 sae cut iso dout11 vvdd vdda vdd vss column
+xcol12 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_b wen d12 db12 sae cut iso dout12 vvdd vdda vdd vss column
+xcol13 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_b wen d13 db13 sae cut iso dout13 vvdd vdda vdd vss column
+xcol14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_b wen d14 db14 sae cut iso dout14 vvdd vdda vdd vss column
+xcol15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_b wen d15 db15 sae cut iso dout15 vvdd vdda vdd vss column
+
+* retention rail
+xhdr sleep vvdd vdda vdd vss header
+cvvddw vvdd vss 50f
+
+.ends solsleepram
