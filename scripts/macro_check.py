@@ -1,4 +1,12 @@
 #!/usr/bin/env python3
+"""Figures of the macro bench from its waveforms: wrong bits read back, wake time, sleep entry.
+
+Reads dout.txt (wrdata of time, clk, sleep_req, ready, the internal sleep line and
+dout0..15) and flags.txt (figures of the settled start) from the run folder, and
+the expected reads from benches/macro.expect.json. Prints function_errors always,
+retention_errors and wake_ns only when the sleep began from the settled rail with
+the pattern stored, and sleep_entry_edges when the header opened.
+"""
 import argparse
 import json
 import math
@@ -10,6 +18,7 @@ import numpy as np
 
 BITS = 16
 STROBE_NS = 4.5
+PERIOD_NS = 5.0
 RESIDUAL_LIMIT_PCT = 5.0
 
 
@@ -26,7 +35,7 @@ def read_waves(path):
     if not lines:
         raise CheckError(f"{path}: empty")
     names = lines[0].split()
-    expected = ["time", "clk", "sleep_req", "ready"] + [f"dout{b}" for b in range(BITS)]
+    expected = ["time", "clk", "sleep_req", "ready", "xmac.sleep"] + [f"dout{b}" for b in range(BITS)]
     # wrdata writes v(x) as x once wr_vecnames is set
     names = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name for name in names]
     if names != expected:
@@ -93,16 +102,46 @@ def settle_time(wave, time, start, stop, threshold):
 
 
 def wake_time(waves, wake, supply):
-    """From the wake request to the slowest dout bit of the first read after wake, in ns."""
+    """From the wake request to the slowest dout bit of the first read after wake, in ns.
+
+    The read is held by the host from before sleep and must be accepted at the first
+    edge at which ready is high, and must return the right word; else there is no figure."""
     edge = wake["edge_ns"]
+    time = waves["time"]
+    ready = [np.interp((at - 0.1) * 1e-9, time, waves["ready"]) > 0.5 * supply for at in (edge - PERIOD_NS, edge)]
+    if ready != [False, True]:
+        return None
     if level(waves, edge + STROBE_NS, supply) != [(wake["word"] >> b) & 1 for b in range(BITS)]:
         return None
-    time = waves["time"]
     request = settle_time(waves["sleep_req"], time, (wake["request_ns"] - 2) * 1e-9,
                           (wake["request_ns"] + 2) * 1e-9, 0.5 * supply)
     done = max(settle_time(waves[f"dout{b}"], time, edge * 1e-9, (edge + STROBE_NS) * 1e-9, 0.5 * supply)
                for b in range(BITS))
     return (done - request) * 1e9
+
+
+def crossings(wave, time, threshold, start, stop):
+    """Times of the rising crossings of threshold within [start, stop] (s)."""
+    above = wave > threshold
+    rises = np.flatnonzero(~above[:-1] & above[1:])
+    found = []
+    for index in rises:
+        t0, t1, v0, v1 = time[index], time[index + 1], wave[index], wave[index + 1]
+        at = t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+        if start <= at <= stop:
+            found.append(at)
+    return found
+
+
+def sleep_entry_edges(waves, entry, supply):
+    """Rising clock edges seen with sleep_req high before the header opened, or None if it never did."""
+    time = waves["time"]
+    request, stop = entry["request_ns"] * 1e-9, entry["clock_stop_ns"] * 1e-9
+    opened = crossings(waves["xmac.sleep"], time, 0.5 * supply, request, stop + 5e-9)
+    if not opened:
+        return None
+    edges = crossings(waves["clk"], time, 0.5 * supply, request, opened[0])
+    return sum(int(np.interp(at, time, waves["sleep_req"]) > 0.5 * supply) for at in edges)
 
 
 def check(waves, flags, expect):
@@ -111,6 +150,9 @@ def check(waves, flags, expect):
             raise CheckError(f"flags lack {name}")
     supply = flags["supply"]
     figures = {"function_errors": bit_errors(waves, expect["function"], supply)}
+    edges = sleep_entry_edges(waves, expect["sleep_entry"], supply)
+    if edges is not None:
+        figures["sleep_entry_edges"] = edges
 
     # the sleep figures stand only on a settled, correctly stored start
     settled = (flags["pattern_errors_op"] == 0 and flags["pattern_errors_release"] == 0
