@@ -98,6 +98,9 @@ def nodesets(pattern):
             one = (value >> bit) & 1
             q, qb = ("{vdd}", "0") if one else ("0", "{vdd}")
             lines.append(f".nodeset v(xmac.xcol{bit}.q{word})={q} v(xmac.xcol{bit}.qb{word})={qb}")
+    # the output latches too, which the operating point can otherwise leave balanced and drawing current
+    for bit in range(BITS):
+        lines.append(f".nodeset v(xmac.xcol{bit}.xout.q)=0 v(xmac.xcol{bit}.xout.qb)={{vdd}}")
     return "\n".join(lines)
 
 
@@ -137,10 +140,11 @@ def kit(name, d, g, s, b, kind, w, l, extra=""):
 
 
 def pulls(nodes):
-    # sample at the t=0 operating point, release, pull again when sleep begins
+    # sample at the t=0 operating point, release, pull again when sleep begins; wide enough
+    # that the rail's capacitance settles to picoamperes within the 4.5 ns pull
     lines = []
     for index, node in enumerate(nodes):
-        wn = 4 if index == 0 else 1
+        wn = 40 if index == 0 else 4
         lines.append(kit(f"xpn{index}", node, "pull", f"hold{index}", "0", "nfet", wn, 0.15))
         lines.append(kit(f"xpp{index}", node, "pull_b", f"hold{index}", "vdda", "pfet", 2 * wn, 0.15))
         lines.append(f"vsense{index} hold{index} held{index} 0")
@@ -236,7 +240,9 @@ def macro_bench():
     host.launch(request_edge - PERIOD, sleep_req=1)
     # the next read is launched on seeing ready high and held until ready is seen high again
     held_word = 0
-    host.launch(request_edge, en=1, we=0, **host.address(held_word))
+    # din returns to its level at the operating point, so that the write drivers leak into the
+    # bitlines as they did there when the pull samples them
+    host.launch(request_edge, en=1, we=0, **host.address(held_word), **host.data(0))
     sleep_edge = request_edge + PERIOD
     host.clock(5.0, int((sleep_edge - 5.0) / PERIOD) + 1)
     # exactly two rising edges with sleep_req high, then the clock stops low
@@ -279,7 +285,7 @@ vpull_b pull_b 0 pwl(0 0 1n 0 1.1n {{vdd}} {pull_on:.3f}n {{vdd}} {pull_on + 0.1
 
 .control
 {CONTROL}
-save clk sleep_req ready v(xmac.sleep) {dout_probes()} v(xmac.vvdd) i(vdda) {" ".join(f"i(vsense{k})" for k in range(len(nodes)))}
+save v(supply) clk sleep_req ready v(xmac.sleep) {dout_probes()} v(xmac.vvdd) v(xmac.xcol0.bl) v(xmac.xcol0.blb) i(vdda) {" ".join(f"i(vsense{k})" for k in range(len(nodes)))}
 save {" ".join(f"v(xmac.xcol{b}.q{w})" for w in range(WORDS) for b in range(BITS))}
 tran 0.2n {stop:.1f}n 0 2n
 let supply = v(supply)[0]
@@ -294,10 +300,17 @@ meas tran vdda_current find i(vdda) at={pull_off - 0.2:.3f}n
 let pull_sum = {" + ".join(f"abs(i(vsense{k}))" for k in range(len(nodes)))}
 meas tran pull_current find pull_sum at={pull_off - 0.2:.3f}n
 let residual_pct = 100 * pull_current / abs(vdda_current)
+meas tran rail_pull find i(vsense0) at={pull_off - 0.2:.3f}n
+let rail_residual_pct = 100 * abs(rail_pull) / abs(vdda_current)
+let vdda_na = 1e9 * abs(vdda_current)
+let bitline_pull_na = 1e9 * (pull_current - abs(rail_pull))
 meas tran rail_end_v find v(xmac.vvdd) at={sleep_end:.3f}n
 {cell_checks(CHECKER, sleep_end, "pattern_errors_sleep")}
-{echo(["supply", "pattern_errors_op", "pattern_errors_release", "pattern_errors_sleep", "rail_v", "rail_end_v", "residual_pct"], "flags.txt")}
-wrdata dout.txt clk sleep_req ready v(xmac.sleep) {dout_probes()}
+{echo(["supply", "pattern_errors_op", "pattern_errors_release", "pattern_errors_sleep", "rail_v", "rail_end_v", "residual_pct", "rail_residual_pct", "vdda_na", "bitline_pull_na"], "flags.txt")}
+meas tran inrush_a min i(vdda) from={request_fall:.3f}n to={accept:.3f}n
+let inrush_ma = -1e3 * inrush_a
+{echo(["inrush_ma"])}
+wrdata dout.txt clk sleep_req ready v(xmac.sleep) v(xmac.vvdd) v(xmac.xcol0.bl) v(xmac.xcol0.blb) {dout_probes()}
 .endc
 .end
 """
@@ -394,7 +407,7 @@ def sleep_bench():
 
 .control
 {CONTROL}
-save v(supply) v(xmac.vvdd) v(xmac.sleep) i(vdda) i(vdd)
+save v(supply) v(xmac.vvdd) v(xmac.sleep) i(vdda) i(vdd) v(xmac.xcol0.bl) v(xmac.xcol0.blb)
 save {" ".join(f"v(xmac.xcol{b}.q{w})" for w in range(WORDS) for b in range(BITS))}
 tran 0.2n {stop:.1f}n 0 2n
 let supply = v(supply)[0]
@@ -408,15 +421,24 @@ meas tran sleep_vdd avg i(vdd) from={sleep_from:.3f}n to={sleep_to:.3f}n
 meas tran hold_vdda avg i(vdda) from={hold_from:.3f}n to={hold_to:.3f}n
 meas tran hold_vdd avg i(vdd) from={hold_from:.3f}n to={hold_to:.3f}n
 meas tran hold_rail_v find v(xmac.vvdd) at={hold_to:.3f}n
+meas tran bl_v avg v(xmac.xcol0.bl) from={sleep_from:.3f}n to={sleep_to:.3f}n
+meas tran blb_v avg v(xmac.xcol0.blb) from={sleep_from:.3f}n to={sleep_to:.3f}n
 let sleep_vdda_na = -1e9 * sleep_vdda
+let sleep_vdd_na = -1e9 * sleep_vdd
+let hold_vdd_na = -1e9 * hold_vdd
 let hold_vdda_na = -1e9 * hold_vdda
 let sleep_total_na = -1e9 * (sleep_vdda + sleep_vdd)
 let hold_total_na = -1e9 * (hold_vdda + hold_vdd)
 let ratio_pct = 100 * sleep_vdda / hold_vdda
 let pattern_errors = pattern_errors_sleep + pattern_errors_hold
-{echo(["pattern_errors", "rail_v", "rail_drift_mv", "hold_rail_v"])}
+{echo(["pattern_errors", "rail_v", "rail_drift_mv", "hold_rail_v", "bl_v", "blb_v"])}
+
+* the ratio stands only if the vdd pin draws no more in sleep than in hold
 if pattern_errors = 0
-{echo(["sleep_vdda_na", "hold_vdda_na", "sleep_total_na", "hold_total_na", "ratio_pct"])}
+{echo(["sleep_vdda_na", "hold_vdda_na", "sleep_vdd_na", "hold_vdd_na", "sleep_total_na", "hold_total_na"])}
+if sleep_vdd_na <= hold_vdd_na
+{echo(["ratio_pct"])}
+end
 end
 .endc
 .end
@@ -565,7 +587,8 @@ def hold_snm_bench():
     _, sense = leaf_devices("sense_amp")
     for name in ("XM1", "XM2"):
         pins, kind, w, l = sense[name]
-        mapped = {"bl": "bleq", "blb": "blbeq", "cut": "vdd", "sl": "vdd", "sr": "vdd", "vdd": "vdd"}
+        # in sleep the latch is held with sl low and sr high
+        mapped = {"bl": "bleq", "blb": "blbeq", "cut": "vdd", "sl": "0", "sr": "vdd", "vdd": "vdd"}
         array.append(kit(f"xsa{name.lower()}", *(mapped[pin] for pin in pins), kind, w, l, " mult=16 m=16"))
     text = f"""solsleepram hold static noise margin of one cell at the settled sleep rail
 {HEADER}

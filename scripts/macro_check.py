@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 """Figures of the macro bench from its waveforms: wrong bits read back, wake time, sleep entry.
 
-Reads dout.txt (wrdata of time, clk, sleep_req, ready, the internal sleep line and
-dout0..15) and flags.txt (figures of the settled start) from the run folder, and
+Reads dout.txt (wrdata of time, clk, sleep_req, ready, the internal sleep line, the
+rail, column 0's bitlines and dout0..15) and flags.txt (figures of the settled start) from the run folder, and
 the expected reads from benches/macro.expect.json. Prints function_errors always,
-retention_errors and wake_ns only when the sleep began from the settled rail with
+retention_errors, wake_ns and recovery_ns only when the sleep began from the settled rail with
 the pattern stored, and sleep_entry_edges when the header opened.
 """
 import argparse
@@ -20,6 +20,7 @@ BITS = 16
 STROBE_NS = 4.5
 PERIOD_NS = 5.0
 RESIDUAL_LIMIT_PCT = 5.0
+RECOVERED_V = 0.05
 
 
 class CheckError(ValueError):
@@ -35,7 +36,8 @@ def read_waves(path):
     if not lines:
         raise CheckError(f"{path}: empty")
     names = lines[0].split()
-    expected = ["time", "clk", "sleep_req", "ready", "xmac.sleep"] + [f"dout{b}" for b in range(BITS)]
+    expected = (["time", "clk", "sleep_req", "ready", "xmac.sleep", "xmac.vvdd", "xmac.xcol0.bl", "xmac.xcol0.blb"]
+                + [f"dout{b}" for b in range(BITS)])
     # wrdata writes v(x) as x once wr_vecnames is set
     names = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name for name in names]
     if names != expected:
@@ -120,6 +122,25 @@ def wake_time(waves, wake, supply):
     return (done - request) * 1e9
 
 
+def recovery_time(waves, wake, supply):
+    """From the header closing on wake to the rail and column 0's bitlines all within 50 mV of the supply, in ns."""
+    time = waves["time"]
+    start, stop = wake["request_ns"] * 1e-9, wake["edge_ns"] * 1e-9
+    closed = crossings(-waves["xmac.sleep"], time, -0.5 * supply, start, stop)
+    if not closed:
+        return None
+    window = (time >= closed[0]) & (time <= stop)
+    low = np.zeros(window.sum(), dtype=bool)
+    for name in ("xmac.vvdd", "xmac.xcol0.bl", "xmac.xcol0.blb"):
+        low |= waves[name][window] < supply - RECOVERED_V
+    if not low.any():
+        return 0.0
+    last = np.flatnonzero(window)[np.flatnonzero(low)[-1]]
+    if last + 1 >= len(time) or time[last + 1] > stop:
+        return None
+    return (time[last + 1] - closed[0]) * 1e9
+
+
 def crossings(wave, time, threshold, start, stop):
     """Times of the rising crossings of threshold within [start, stop] (s)."""
     above = wave > threshold
@@ -162,6 +183,9 @@ def check(waves, flags, expect):
         wake = wake_time(waves, expect["wake"], supply)
         if wake is not None:
             figures["wake_ns"] = wake
+        recovery = recovery_time(waves, expect["wake"], supply)
+        if recovery is not None:
+            figures["recovery_ns"] = recovery
     return figures, settled
 
 

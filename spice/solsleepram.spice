@@ -83,37 +83,37 @@ cwl15 wl15 vss 12f
 
 * array
 xcol0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b wen d0 db0 sae cut iso dout0 vvdd vdda vdd vss column
++ pre_b wen d0 db0 sae cut sleep iso dout0 vvdd vdda vdd vss column
 xcol1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b wen d1 db1 sae cut iso dout1 vvdd vdda vdd vss column
++ pre_b wen d1 db1 sae cut sleep iso dout1 vvdd vdda vdd vss column
 xcol2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b wen d2 db2 sae cut iso dout2 vvdd vdda vdd vss column
++ pre_b wen d2 db2 sae cut sleep iso dout2 vvdd vdda vdd vss column
 xcol3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b wen d3 db3 sae cut iso dout3 vvdd vdda vdd vss column
++ pre_b wen d3 db3 sae cut sleep iso dout3 vvdd vdda vdd vss column
 xcol4 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b wen d4 db4 sae cut iso dout4 vvdd vdda vdd vss column
++ pre_b wen d4 db4 sae cut sleep iso dout4 vvdd vdda vdd vss column
 xcol5 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b wen d5 db5 sae cut iso dout5 vvdd vdda vdd vss column
++ pre_b wen d5 db5 sae cut sleep iso dout5 vvdd vdda vdd vss column
 xcol6 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b wen d6 db6 sae cut iso dout6 vvdd vdda vdd vss column
++ pre_b wen d6 db6 sae cut sleep iso dout6 vvdd vdda vdd vss column
 xcol7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b wen d7 db7 sae cut iso dout7 vvdd vdda vdd vss column
++ pre_b wen d7 db7 sae cut sleep iso dout7 vvdd vdda vdd vss column
 xcol8 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b wen d8 db8 sae cut iso dout8 vvdd vdda vdd vss column
++ pre_b wen d8 db8 sae cut sleep iso dout8 vvdd vdda vdd vss column
 xcol9 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b wen d9 db9 sae cut iso dout9 vvdd vdda vdd vss column
++ pre_b wen d9 db9 sae cut sleep iso dout9 vvdd vdda vdd vss column
 xcol10 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b wen d10 db10 sae cut iso dout10 vvdd vdda vdd vss column
++ pre_b wen d10 db10 sae cut sleep iso dout10 vvdd vdda vdd vss column
 xcol11 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b wen d11 db11 sae cut iso dout11 vvdd vdda vdd vss column
++ pre_b wen d11 db11 sae cut sleep iso dout11 vvdd vdda vdd vss column
 xcol12 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b wen d12 db12 sae cut iso dout12 vvdd vdda vdd vss column
++ pre_b wen d12 db12 sae cut sleep iso dout12 vvdd vdda vdd vss column
 xcol13 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b wen d13 db13 sae cut iso dout13 vvdd vdda vdd vss column
++ pre_b wen d13 db13 sae cut sleep iso dout13 vvdd vdda vdd vss column
 xcol14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b wen d14 db14 sae cut iso dout14 vvdd vdda vdd vss column
++ pre_b wen d14 db14 sae cut sleep iso dout14 vvdd vdda vdd vss column
 xcol15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b wen d15 db15 sae cut iso dout15 vvdd vdda vdd vss column
++ pre_b wen d15 db15 sae cut sleep iso dout15 vvdd vdda vdd vss column
 
 * retention rail
 xhdr sleep vvdd vdda vdd vss header

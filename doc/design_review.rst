@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan was reviewed before design work by working concrete cases through it by hand, and
+a second reading of the plan and the specification added five cases (R1 to R5). No
+simulation was run in either review. The table keeps each finding, the fix taken into the
+first cut, and the bench or test that now covers it. Bench names refer to
+``signoff/solsleepram.toml``; the figures of the runs are in the README and in
+:doc:`design_notes`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 35 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - In sleep the sense amplifier's pass devices conduct and its pull-ups on ``vdd`` hold
+       the released bitlines near the supply, so every 0 node leaks through its access
+       device and the ratio reads about 35% against a true 65%.
+     - high
+     - The pass devices are cut in sleep (``cut`` is high whenever ``sleep`` is). The array
+       current is taken on its own pin ``vdda``. The ``sleep`` bench prints the whole-macro
+       currents and the floating bitline levels beside the ratio, and prints no ratio when
+       the ``vdd`` pin draws more in sleep than in hold. The first run of that check showed
+       the cut latch left floating at mid-rail, which the sleep hold device in the sense
+       amplifier now fixes.
+     - ``sleep`` bench at ff (``sleep_ratio``)
+   * - D2
+     - The subthreshold nfet pull cannot set ``vvdd`` in 5 ns, and a drift print over 1 us
+       cannot tell a settled rail from one 200 mV off.
+     - high
+     - The pull is a transmission gate of kit devices that samples the operating point in
+       sleep onto a hold capacitor and drives it back for 4.5 ns at sleep entry. The residual
+       at release is printed and must be within 5%. Retention and wake are void unless the
+       operating point and the released state hold the pattern.
+     - ``macro`` (``settled_start``), ``sleep`` and ``hold_snm`` print the rail level and
+       the pattern check
+   * - D3
+     - The input latches open at the falling edge while the write wordline and driver are
+       still turning off, so the next address or data races a selected row.
+     - high
+     - The latch clock is a NAND of the inverted clock and a five-stage delay of it, so the
+       latches open only after the wordline enable and write enable have fallen.
+     - ``macro``: sixteen back-to-back writes of one-hot words to adjacent addresses,
+       ``function`` at every corner
+   * - D4
+     - With a two-cycle wake count the wake time is 21.6 ns against 20 ns.
+     - high
+     - One wake cycle: E0 closes the header, E1 raises ``ready``, the read is accepted at
+       E2. The request is launched 0.2 ns after an edge.
+     - ``macro`` at ss, 0 and 85 C (``wake``), with ``recovery_ns`` printed
+   * - D5
+     - A read accepted at the request's edge reaches ``dout`` after ``iso`` has forced it
+       to 0.
+     - medium
+     - A drain state with ``ready`` and ``iso`` at 0. ``iso`` rises on entry to sleep.
+     - ``macro``: the last read of the checkerboard is accepted at the request's edge and
+       counted in ``function_errors``
+   * - D6
+     - With the cell n-well on ``vvdd`` and a clamp drop of 0.24 V the ratio is 63 to 77%.
+     - high
+     - Cell n-wells on ``vdda``, floating bitlines, and a diode-connected clamp pfet with
+       a long channel (1 um), whose drop at ff, 85 C is 0.75 V.
+     - ``sleep`` at ff, ``hold_snm`` at ss
+   * - D7
+     - A ``samples`` row without ``corners`` runs at tt alone, so the read SNM minimum was
+       never taken at fs.
+     - high
+     - The ``read_snm`` row lists all five corners.
+     - ``read_snm``, 30 samples at each corner
+   * - D8
+     - A checkerboard depends on address bit 0 alone, so a stuck address bit passes.
+     - medium
+     - The ``macro`` bench writes one-hot words first (see R3). A decoder-alias fault is not
+       planted yet and is on the pending list.
+     - ``function``; the fault is pending
+   * - D9
+     - The start-up run closed the header before it wrote, so a dead clamp passed.
+     - medium
+     - The ``startup`` bench ramps the supplies with the header open and the clock stopped,
+       waits 150 us, compares the rail with its operating-point level, then wakes, writes
+       and reads.
+     - ``startup`` at every corner (``startup_rail``, ``startup``)
+   * - D10
+     - The CI estimate of 180 CPU-minutes does not fit, and a fault aimed at ``retention``
+       would add 75 CPU-minutes.
+     - high
+     - CI is budgeted at 100 CPU-minutes, and faults are to be aimed at short benches. The
+       measured CI time is recorded in the README, where it is over the budget.
+     - CI's own time
+   * - D11
+     - 200 idle clock cycles in sleep took most of the longest run's time.
+     - medium
+     - The clock stops low in sleep and restarts two cycles before the wake request.
+     - ``macro`` CPU time, recorded in the README
+   * - R1
+     - Sleep current and wake are measured with the bitlines still charged from the last
+       precharge, so the ratio can pass while the settled current fails.
+     - high
+     - The ``macro`` bench pulls ``vvdd`` and all 32 bitlines to their operating-point
+       levels and the residual sums all 33 pulls. The ``sleep`` bench takes its sleep
+       current from its own DC operating point, where every bitline is settled.
+     - ``macro`` (``settled_start``), ``sleep``
+   * - R2
+     - No mismatch run covers the sense amplifier's offset against the bitline split at
+       ``sae``, so an early ``sae`` at sf could misread in about 18% of macros.
+     - high
+     - Not built yet: a fixed-seed mismatch bench of one column with its real ``sae``
+       chain at ss and sf, 0 and 85 C, reading both polarities, whose split at ``sae`` must
+       exceed the amplifier's offset with margin.
+     - pending (``sense_offset``)
+   * - R3
+     - Words with k in every nibble cannot tell bit 4 from bit 8, so swapped or shorted
+       data nets four columns apart pass.
+     - medium
+     - Word k holds ``1 << k``, so every word and every bit column differ. The checkerboard
+       stays.
+     - ``macro`` (``function``)
+   * - R4
+     - A registered host sees ``ready`` one edge late on wake, and a write launched at the
+       edge that accepts ``sleep_req`` is dropped silently.
+     - high
+     - The host may assert ``en`` early and hold it until a rising edge at which ``ready``
+       is high, which accepts the access. The latched ``ready`` gates the wordlines,
+       ``sae`` and the write enable. The bench holds a read through sleep and requires it
+       to be accepted at the first edge with ``ready`` high.
+     - ``macro`` (``wake``, ``retention``)
+   * - R5
+     - A host that gates the clock when ``ready`` falls leaves the macro in drain with the
+       header closed.
+     - medium
+     - The port table requires two rising edges with ``sleep_req`` high before the clock
+       stops. The bench counts them.
+     - ``macro`` (``sleep_entry_edges``)
