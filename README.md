@@ -1,0 +1,93 @@
+# solsleepram
+
+solsleepram is a 16-word by 16-bit 6T SRAM hard macro on SKY130 with a retention sleep
+mode. It reads and writes at 200 MHz at 1.62 V. In sleep a pfet header opens the array
+rail `vvdd`, and a diode-connected pfet clamp from the array supply `vdda` holds it about
+0.6 V to 0.75 V lower, which keeps the data while the array leaks a fraction of its hold
+current. A synchronous sequencer owns the mode changes, and a read held by the host through
+sleep is accepted 16 ns after the wake request at typical.
+
+This is the first cut: every block is a transistor schematic (nfet_01v8 and pfet_01v8
+only) and the sequencer is SystemVerilog co-simulated in ngspice. Nothing is drawn yet.
+
+```
+ addr[3:0] en we ─► input latches ─► predecode ─► 16 x (NAND3 + WL driver) ─► wl[15:0]
+ clk ─► clock buffer ─┬─ wordline enable (clk & en & ready latched)      │
+                      ├─ precharge (clk low, not in sleep)                ▼
+                      ├─ latch clock (opens after wordlines and drivers are off)
+                      └─ inverter-chain delay ─► sae (reads) ──► column[15:0]: 16 bitcells,
+ din[15:0] ─► input latches ─────────────────────────► write driver      precharge-equalizer,
+ sleep_req rst_n ─► sleep sequencer ─► sleep, iso, ready                  sense amp, output latch
+                      │                                                     │        ▲
+          vdda ─► header driver ─► header switch + clamp ─► vvdd ───────────┘     iso ─► dout[15:0]
+```
+
+## Results
+
+RESULTS
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| `clk` | in | 200 MHz, 50% duty; the rising edge starts an access |
+| `en` | in | access enable, set up before the rising edge |
+| `we` | in | 1 writes `din` to `addr`, 0 reads `addr` |
+| `addr[3:0]` | in | word address |
+| `din[15:0]` | in | write data |
+| `dout[15:0]` | out | read data, held until the next read; 0 while isolated |
+| `sleep_req` | in | synchronous sleep request, set up before the rising edge |
+| `rst_n` | in | sequencer reset, active low; the reset state is sleep |
+| `ready` | out | 1 when an access at the next rising edge is accepted |
+| `vdda` | supply | array supply: header, clamp, precharge, cell n-wells |
+| `vdd` | supply | periphery supply, at the same voltage as `vdda` (1.62 V to 1.98 V) |
+| `vss` | supply | ground |
+
+All inputs but `clk` pass transparent-low latches that close at the rising edge and open
+again only after every wordline and write driver is off. An access is accepted at a rising
+edge at which `ready` is high. The host may assert `en` with its address and data early and
+hold them until such an edge, so a read issued before sleep is accepted at the first edge
+after wake. Accesses at edges with `ready` low are ignored, because the latched `ready`
+gates the wordlines, the sense enable and the write enable.
+
+To enter sleep the host raises `sleep_req` and must give at least two further rising
+edges of `clk` with `sleep_req` high before it stops the clock. The first edge enters the
+drain state, in which a read accepted at that edge still reaches `dout`, and the second
+opens the header. The clock may then stop low. To wake, the clock must run again: the edge
+that sees `sleep_req` low closes the header, the next raises `ready`, and the access at the
+edge after that is accepted.
+
+| state | header | precharge, sense pass | `iso` | `ready` |
+|---|---|---|---|---|
+| active | closed | with the clock | 0 | 1 |
+| drain | closed | with the clock | 0 | 0 |
+| sleep | open | released, cut | 1 | 0 |
+| wake | closed | with the clock | 1 | 0 |
+
+## Building and testing
+
+    make          # netlists the leaf schematics, compiles the sequencer, runs the macro bench at tt
+    make test     # pytest, then signoff run on every configuration in signoff/
+
+The build needs xschem, Icarus Verilog, ngspice with its Icarus shim, Python 3 with numpy
+and pytest, and the SKY130 PDK under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs
+what is missing and runs `make test`.
+
+The sign-off is the `signoff` command, which the project needs and does not contain. It
+runs every bench of `signoff/solsleepram.toml` at the corners of the specification and
+holds each figure to its limit. Its last line is the verdict, and only `SIGNOFF PASS` is
+signed off. Items not met yet are listed with their reasons in `signoff/pending`, and
+`signoff run` then ends in `SIGNOFF OPEN`.
+
+## Files
+
+| path | contents |
+|---|---|
+| `cells/*.sch` | leaf schematics: bitcell, precharge, write driver, sense amplifier, output latch, input latch, predecoder, wordline driver, delay chain, header |
+| `spice/` | column, row decoder and macro netlists above the leaves |
+| `rtl/sleep_sequencer.sv` | sleep and wake sequencer |
+| `benches/` | ngspice benches, generated with their expected reads by `benches/make_benches.py` |
+| `scripts/snm.py`, `scripts/macro_check.py` | butterfly SNM, and the macro bench's readback, wake and sleep-entry figures |
+| `tests/` | pytest tests of the two scripts, with their inputs in `tests/cases/` |
+| `signoff/` | sign-off configuration, the specification's limits, and the pending list |
+| `doc/design_review.rst`, `doc/design_notes.rst` | review findings and their coverage, and the design record |
