@@ -146,19 +146,44 @@ def kit(name, d, g, s, b, kind, w, l, extra=""):
 
 def pulls(nodes):
     # each node is sampled at the t=0 operating point onto a capacitor, which a unity buffer
-    # copies; the buffer drives the node back through a kit transmission gate when sleep
-    # begins, so that vsense reads the pull's current without the capacitor's dv/dt
+    # copies; the pull stays open in the operating point, whose loop through the buffer would
+    # leave the rail's equation all but singular. The buffer drives the node back through a
+    # switch when sleep begins, so that vsense
+    # reads the pull's current without the capacitor's dv/dt. Bench-only switches: a kit
+    # transmission gate kicked the floating bitlines by 90 mV and the rail by 5 mV as it opened
     lines = []
     for index, node in enumerate(nodes):
-        wn = 40 if index == 0 else 4
-        lines.append(f"ssample{index} {node} sampled{index} sample 0 sample_switch")
+        lines.append(f"ssample{index} {node} sampled{index} sample 0 bench_switch")
         lines.append(f"chold{index} sampled{index} 0 10p")
         lines.append(f"ehold{index} buffered{index} 0 sampled{index} 0 1")
         lines.append(f"vsense{index} buffered{index} hold{index} 0")
-        lines.append(kit(f"xpn{index}", node, "pull", f"hold{index}", "0", "nfet", wn, 0.15))
-        lines.append(kit(f"xpp{index}", node, "pull_b", f"hold{index}", "vdda", "pfet", 2 * wn, 0.15))
-    lines.append(".model sample_switch sw vt={0.5*vdd} vh=0 ron=100 roff=1e16")
+        lines.append(f"spull{index} hold{index} {node} pull 0 bench_switch")
+    lines.append(".model bench_switch sw vt={0.5*vdd} vh=0 ron=10 roff=1e16")
     return "\n".join(wrap(line) for line in lines)
+
+
+def residual_measures(nodes, pull_on, pull_off, drift_from, drift_to):
+    """Residual currents of the rail and of the bitlines together, in % of the vdda pin's current."""
+    lines = []
+    for k, node in enumerate(nodes):
+        lines += [f"meas tran charge{k} integ i(vsense{k}) from={pull_on:.3f}n to={pull_off - 0.2:.3f}n",
+                  f"meas tran before{k} find v({node}) at={pull_on:.3f}n",
+                  f"meas tran held{k} find v({node}) at={pull_off - 0.2:.3f}n",
+                  f"meas tran early{k} find v({node}) at={drift_from:.3f}n",
+                  f"meas tran late{k} find v({node}) at={drift_to:.3f}n"]
+    rate = f"{(drift_to - drift_from) * 1e-9:.4g}"
+    bitlines = range(1, len(nodes))
+    lines += [
+        "let rail_cap = abs(charge0 / (before0 - held0))",
+        f"let residual_pct = 100 * rail_cap * abs(late0 - early0) / {rate} / abs(vdda_op)",
+        "let bitline_charge = " + " + ".join(f"abs(charge{k})" for k in bitlines),
+        "let bitline_swing = " + " + ".join(f"abs(before{k} - held{k})" for k in bitlines),
+        "let bitline_drift = " + " + ".join(f"abs(late{k} - early{k})" for k in bitlines),
+        f"let bitline_residual_pct = 100 * bitline_charge / bitline_swing * bitline_drift / {rate} / abs(vdda_op)",
+        "let rail_cap_ff = 1e15 * rail_cap",
+        "let bitline_cap_ff = 1e15 * bitline_charge / bitline_swing",
+    ]
+    return "\n".join(lines)
 
 
 def echo(names, path=None):
@@ -203,6 +228,8 @@ cw in vss 10f
 cready ready 0 10f
 """
 
+# the sleep operating point's direct Newton iteration must converge, since gmin stepping drops the
+# nodesets: itl1 and a 1 fS shunt on every node (which moves the rail by under 1 mV) see to that.
 # ngspice lowers the time-step tolerance trtol from 7 to 1 whenever XSPICE devices are present;
 # xtrtol keeps the analog default of 7, which the leaf cells were sized with; its effect on the
 # macro's figures has not been measured (doc/design_notes.rst)
@@ -211,7 +238,8 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 option klu
-option itl1=400"""
+option itl1=400
+option rshunt=1e15"""
 
 
 def common(supplies=STEADY_SUPPLIES):
@@ -239,6 +267,9 @@ def macro_bench():
     for word in range(WORDS):
         host.access(edge, True, word, CHECKER[word])
         edge += PERIOD
+    # din returns to its level at the operating point with the first read, so that the write
+    # drivers' stacked nodes have settled as far as they can by the time the sleep begins
+    host.launch(edge - PERIOD, **host.data(0))
     for word in range(WORDS):
         host.access(edge, False, word)
         expect["function"].append((edge, CHECKER[word]))
@@ -249,17 +280,14 @@ def macro_bench():
     host.launch(request_edge - PERIOD, sleep_req=1)
     # the next read is launched on seeing ready high and held until ready is seen high again
     held_word = 0
-    # din returns to its level at the operating point, so that the write drivers leak into the
-    # bitlines as they did there when the pull samples them
-    host.launch(request_edge, en=1, we=0, **host.address(held_word), **host.data(0))
+    host.launch(request_edge, en=1, we=0, **host.address(held_word))
     sleep_edge = request_edge + PERIOD
     host.clock(5.0, int((sleep_edge - 5.0) / PERIOD) + 1)
     # exactly two rising edges with sleep_req high, then the clock stops low
     expect["sleep_entry"] = {"request_ns": request_edge - PERIOD + LAUNCH, "clock_stop_ns": sleep_edge + PERIOD / 2}
-    # the pull is fully on for 3 ns and released over 2 ns, so that the channel charge of the
-    # turning-off gates flows to the hold capacitors and does not kick the floating bitlines
-    pull_on, pull_off, release = sleep_edge + 0.5, sleep_edge + 3.5, 2.0
+    pull_on, pull_off, release = sleep_edge + 0.5, sleep_edge + 4.5, 0.1
     sleep_end = pull_off + 1000.0
+    drift_from, drift_to = pull_off + release + 50.0, pull_off + release + 950.0
 
     # the clock restarts two cycles before the wake request
     restart = PERIOD * round((sleep_end + 5.0) / PERIOD)
@@ -288,8 +316,7 @@ def macro_bench():
 
 * settled start of the rail and bitlines, bench only
 vsample sample 0 pwl(0 {{vdd}} 0.9n {{vdd}} 1n 0)
-vpull pull 0 pwl(0 {{vdd}} 1n {{vdd}} {1 + release:.3f}n 0 {pull_on:.3f}n 0 {pull_on + 0.1:.3f}n {{vdd}} {pull_off:.3f}n {{vdd}} {pull_off + release:.3f}n 0)
-vpull_b pull_b 0 pwl(0 0 1n 0 {1 + release:.3f}n {{vdd}} {pull_on:.3f}n {{vdd}} {pull_on + 0.1:.3f}n 0 {pull_off:.3f}n 0 {pull_off + release:.3f}n {{vdd}})
+vpull pull 0 pwl(0 0 {pull_on:.3f}n 0 {pull_on + 0.1:.3f}n {{vdd}} {pull_off:.3f}n {{vdd}} {pull_off + release:.3f}n 0)
 {pulls(nodes)}
 
 * operating point in sleep with the checkerboard stored
@@ -297,7 +324,8 @@ vpull_b pull_b 0 pwl(0 0 1n 0 {1 + release:.3f}n {{vdd}} {pull_on:.3f}n {{vdd}} 
 
 .control
 {CONTROL}
-save v(supply) clk sleep_req ready v(xmac.sleep) {dout_probes()} v(xmac.vvdd) v(xmac.xcol0.bl) v(xmac.xcol0.blb) i(vdda) {" ".join(f"i(vsense{k})" for k in range(len(nodes)))}
+save v(supply) clk sleep_req ready v(xmac.sleep) {dout_probes()} i(vdda)
+save {" ".join(f"v({node}) i(vsense{k})" for k, node in enumerate(nodes))}
 save {" ".join(f"v(xmac.xcol{b}.q{w})" for w in range(WORDS) for b in range(BITS))}
 tran 0.2n {stop:.1f}n 0 2n
 let supply = v(supply)[0]
@@ -305,20 +333,18 @@ let supply = v(supply)[0]
 * operating point: every cell holds the pattern
 {cell_checks(CHECKER, 0.5, "pattern_errors_op")}
 
-* release of the pull: residual current and the stored pattern
-* residuals: the pulls' currents just before release over the vdda pin's settled current
+* residual at release: each pulled node's drift after release times its capacitance, the
+* latter from the charge that the pull moved at sleep entry, over the vdda pin's current at
+* the operating point (the transient's first point); the pull's own current rings at the
+* nanoampere level, so it is not read directly
 {cell_checks(CHECKER, pull_off + release, "pattern_errors_release")}
-meas tran vdda_op find i(vdda) at=0.5n
-meas tran rail_v find v(xmac.vvdd) at={pull_off + release:.3f}n
-meas tran rail_pull find i(vsense0) at={pull_off - 0.2:.3f}n
-let bitline_sum = {" + ".join(f"abs(i(vsense{k}))" for k in range(1, len(nodes)))}
-meas tran bitline_pull find bitline_sum at={pull_off - 0.2:.3f}n
+let vdda_op = i(vdda)[0]
 let vdda_op_na = -1e9 * vdda_op
-let residual_pct = 100 * abs(rail_pull) / abs(vdda_op)
-let bitline_residual_pct = 100 * bitline_pull / abs(vdda_op)
+meas tran rail_v find v(xmac.vvdd) at={pull_off + release:.3f}n
+{residual_measures(nodes, pull_on, pull_off, drift_from, drift_to)}
 meas tran rail_end_v find v(xmac.vvdd) at={sleep_end:.3f}n
 {cell_checks(CHECKER, sleep_end, "pattern_errors_sleep")}
-{echo(["supply", "pattern_errors_op", "pattern_errors_release", "pattern_errors_sleep", "rail_v", "rail_end_v", "vdda_op_na", "residual_pct", "bitline_residual_pct"], "flags.txt")}
+{echo(["supply", "pattern_errors_op", "pattern_errors_release", "pattern_errors_sleep", "rail_v", "rail_end_v", "vdda_op_na", "rail_cap_ff", "bitline_cap_ff", "residual_pct", "bitline_residual_pct"], "flags.txt")}
 meas tran inrush_a min i(vdda) from={request_fall:.3f}n to={accept:.3f}n
 let inrush_ma = -1e3 * inrush_a
 {echo(["inrush_ma"])}
@@ -512,7 +538,8 @@ def startup_bench():
     """Power-down to 0 V, supply ramp up with reset low and the clock stopped, then wake, write and read."""
     down, off_end, ramp = 5.0, 2000.0, 10000.0
     on = off_end + ramp
-    check = on + 150000.0
+    # the rail's time constant at ss, 0 C is about 54 us (doc/design_notes.rst): wait 7 of them
+    check = on + 400000.0
     host = Host()
     edge = wake(host, check + 5.0)
     words = [(5, 0x5555), (10, 0xAAAA)]

@@ -70,12 +70,58 @@ Sense amplifier floating in sleep
    node of the sense path is at a rail. The output latches also get nodesets in the
    benches that start in sleep.
 
-Settled start residual
-   The first ``macro`` runs at tt, 0 C, 27 C and 85 C passed the function, retention and
-   wake checks, but the residual of the 33 pulls at release was 203% to 419% of the
-   ``vdda`` current, so retention and wake were void. At tt the ``vdda`` current in sleep is
-   only about 2 nA, and the pulls on the bitlines carried the difference between the
-   operating point and the state at sleep entry: the floating sense latches and the write
-   drivers' data inputs, which still held the last word written. The bench now returns
-   ``din`` to its level at the operating point before sleep, and the sense latch is held
-   as above.
+Settled start of the macro bench
+   The ``macro`` bench samples the rail and all 32 bitlines at its operating point in sleep
+   and pulls them back to those levels for 4 ns when the sleep begins. Four attempts were
+   needed before the start could be judged:
+
+   1. The pull's current just before release over the ``vdda`` pin's current at that
+      moment read 203% to 419% at tt, 0 to 85 C. The rail's transmission gate (W = 4 um)
+      had not settled the 1.1 pF rail in 4.5 ns, the ``vdda`` current was still carrying
+      the transient, and the bitline pulls carried the floating sense latches and the write
+      drivers' data, which still held the last word written.
+   2. Wider gates (W = 40 um on the rail, 4 um on each bitline) settled the rail, but the
+      bitline pulls still read 124 to 395 nA, and at tt, 0 C the operating point fell to
+      gmin stepping, which drops the nodesets (128 wrong cells). The benches now also
+      nodeset the rail and the bitlines.
+   3. A unity buffer behind each pull gave the same figures. The pull currents swing by
+      microamperes between steps during the pull, so a current read at one instant is
+      integration noise, and ``i(vdda)`` 0.5 ns into the run differed from the operating
+      point (54 nA against 1.1 nA at ss). The residual is now the drift of each node between
+      50 ns and 950 ns after release times its capacitance (the charge that the pull moved
+      over the step it made), over the ``vdda`` current at the operating point. With this,
+      the rail read 4.7% to 7.3%, all of it the transmission gates' turn-off kick: 5 mV on
+      the rail and, with fast edges, 90 mV on the floating bitlines.
+   4. The pulls are now bench-only voltage-controlled switches, which inject no charge.
+      The rail residual is 0% to 0.25% at tt and ss, and the bitlines read 0.003% to 3.6%,
+      except 32% at tt, 85 C, where the write drivers' stacked nodes were still charging
+      from the bitlines (``macro`` runs at tt and ss, ``signoff sim``). ``din`` now returns
+      to its operating-point level with the first read of the checkerboard, 80 ns before
+      sleep, instead of at the request.
+
+   The benches also stopped reaching the operating point directly at tt, 0 C once the
+   strong pulls were added, and fell to gmin stepping. Keeping the pull open in the
+   operating point did not help. ``option rshunt=1e15`` (1 fS on every node) lets the
+   direct iteration converge there: ``vvdd`` 1.1752 V and the checkerboard held, against
+   1.1712 V with 1e14 and a wrong state without it (operating-point runs of the macro
+   bench at tt, 0 C).
+
+   At tt, 85 C the bitline residual still reads 29% (``macro`` at tt, ``signoff sim``),
+   while ff and fs at 85 C read 2.0% and 0.17%. The cause has not been found. tt, 85 C is
+   not among the corners that CI runs.
+
+Wake recovery
+   The wake budget wants the rail and the bitlines back within 3.3 ns of E0, the edge that
+   closes the header. The first cut takes 4.2 ns at ss, 0 C (``macro`` at ss, measured
+   then from the header's closing, which follows E0 by about 0.3 ns). The rail is back
+   within 1 ns, and the rest is the bitlines, which settle near 1.1 V in sleep and are
+   recharged only when the precharge starts at the falling edge of E0's cycle. The wake
+   time itself is 16.7 ns against 20 ns, because the first read comes at E2. Running the
+   precharge through the whole wake state, clock high or low, is the likely fix and has not
+   been tried. This is the first recorded attempt.
+
+Start-up wait
+   The first ``startup`` runs compared the rail with its operating-point level 150 us after
+   the supply ramp. At ss, 0 C it was 6.3% away (CI run before the fix), which puts the
+   clamp-held rail's time constant there near 54 us. The bench now waits 400 us, about
+   seven time constants, and reads 2.96% at ss (``signoff sim`` at ss).

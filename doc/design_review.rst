@@ -33,10 +33,13 @@ first cut, and the bench or test that now covers it. Bench names refer to
      - The subthreshold nfet pull cannot set ``vvdd`` in 5 ns, and a drift print over 1 us
        cannot tell a settled rail from one 200 mV off.
      - high
-     - The pull is a transmission gate of kit devices that samples the operating point in
-       sleep onto a hold capacitor and drives it back for 4.5 ns at sleep entry. The residual
-       at release is printed and must be within 5%. Retention and wake are void unless the
-       operating point and the released state hold the pattern.
+     - The operating point in sleep is sampled onto a hold capacitor, and a buffer drives
+       it back into the rail and every bitline for 4 ns at sleep entry through a strong
+       bench switch. A kit transmission gate was tried first and kicked the floating nodes
+       as it opened (see the design notes). The residual after release (drift times
+       capacitance, over the ``vdda`` current) must be within 5%. Retention and wake are
+       void unless the residual is met and the operating point and the released state hold
+       the pattern.
      - ``macro`` (``settled_start``), ``sleep`` and ``hold_snm`` print the rail level and
        the pattern check
    * - D3
@@ -102,9 +105,10 @@ first cut, and the bench or test that now covers it. Bench names refer to
        precharge, so the ratio can pass while the settled current fails.
      - high
      - The ``macro`` bench pulls ``vvdd`` and all 32 bitlines to their operating-point
-       levels and the residual sums all 33 pulls. The ``sleep`` bench takes its sleep
-       current from its own DC operating point, where every bitline is settled.
-     - ``macro`` (``settled_start``), ``sleep``
+       levels, and the bitlines' residual is a row of its own. The ``sleep`` bench takes
+       its sleep current in a transient from its own DC operating point, where every
+       bitline is settled.
+     - ``macro`` (``settled_start``, ``settled_bitlines``), ``sleep``
    * - R2
      - No mismatch run covers the sense amplifier's offset against the bitline split at
        ``sae``, so an early ``sae`` at sf could misread in about 18% of macros.

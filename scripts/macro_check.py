@@ -123,13 +123,14 @@ def wake_time(waves, wake, supply):
 
 
 def recovery_time(waves, wake, supply):
-    """From the header closing on wake to the rail and column 0's bitlines all within 50 mV of the supply, in ns."""
+    """From E0, the edge that closes the header, to the rail and column 0's bitlines all within 50 mV of the supply, in ns.
+
+    E0 is two cycles before the accepting edge; the header must have closed after it."""
     time = waves["time"]
-    start, stop = wake["request_ns"] * 1e-9, wake["edge_ns"] * 1e-9
-    closed = crossings(-waves["xmac.sleep"], time, -0.5 * supply, start, stop)
-    if not closed:
+    start, stop = (wake["edge_ns"] - 2 * PERIOD_NS) * 1e-9, wake["edge_ns"] * 1e-9
+    if not crossings(-waves["xmac.sleep"], time, -0.5 * supply, start, stop):
         return None
-    window = (time >= closed[0]) & (time <= stop)
+    window = (time >= start) & (time <= stop)
     low = np.zeros(window.sum(), dtype=bool)
     for name in ("xmac.vvdd", "xmac.xcol0.bl", "xmac.xcol0.blb"):
         low |= waves[name][window] < supply - RECOVERED_V
@@ -138,7 +139,7 @@ def recovery_time(waves, wake, supply):
     last = np.flatnonzero(window)[np.flatnonzero(low)[-1]]
     if last + 1 >= len(time) or time[last + 1] > stop:
         return None
-    return (time[last + 1] - closed[0]) * 1e9
+    return (time[last + 1] - start) * 1e9
 
 
 def crossings(wave, time, threshold, start, stop):

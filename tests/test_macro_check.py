@@ -38,7 +38,7 @@ def test_clean_run_known_answers(tmp_path):
     assert figures["retention_errors"] == 0
     assert figures["sleep_entry_edges"] == 2
     assert figures["wake_ns"] == pytest.approx(WAKE_NS, abs=0.01)
-    assert figures["recovery_ns"] == pytest.approx(2.05, abs=0.01)
+    assert figures["recovery_ns"] == pytest.approx(3.1, abs=0.01)
 
 
 def test_one_wrong_bit_is_counted_once(tmp_path):

@@ -6,9 +6,9 @@ two reads (0x0001 at 10 ns, 0x8000 at 15 ns), a sleep request at 20.5 ns seen at
 edges of 25 and 30 ns, the header opening at 30.5 ns and the clock stopping low; the
 clock restarts at 60 ns, sleep_req falls at 65.2 ns, ready rises at 72 ns, and the held
 read (0xAAAA) is accepted at 75 ns, its slowest bit settling 1.3 ns later, so the wake
-time is 76.35 - 65.25 = 11.10 ns at the half-supply crossings. The header closes at 66.05 ns and
-the slowest of rail and bitlines (bl, last below 50 mV from the supply at 68.0 ns, next point
-68.1 ns) gives a recovery time of 2.05 ns. A last read of 0x5555 at 80 ns.
+time is 76.35 - 65.25 = 11.10 ns at the half-supply crossings. The header closes at 66.05 ns, after
+E0 at 65 ns, and the slowest of rail and bitlines (bl, last below 50 mV from the supply at
+68.0 ns, next point 68.1 ns) gives a recovery time of 3.1 ns from E0. A last read of 0x5555 at 80 ns.
 """
 
 import json
