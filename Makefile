@@ -42,6 +42,7 @@ pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 signoff: build
+	@echo "open items (signoff/pending):"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config -j $(JOBS)"; \
 		signoff run $$config -j $(JOBS) || exit 1; \
