@@ -94,18 +94,21 @@ def wake(host, edge):
 
 
 def nodesets(pattern):
-    # rail and bitlines near their sleep levels, so that the direct Newton iteration converges
-    # (gmin stepping would discard the nodesets)
+    # rail and bitlines near their sleep levels as a start for the iteration; the 0 node of every
+    # cell and output latch is held at 0 by .ic through the operating point, so that the pattern
+    # survives gmin stepping (which drops nodesets) and the other node settles by itself
     lines = [".nodeset v(xmac.vvdd)={0.67*vdda}"]
     lines += [f".nodeset v(xmac.xcol{bit}.bl)={{vdda}} v(xmac.xcol{bit}.blb)={{vdda}}" for bit in range(BITS)]
     for word, value in enumerate(pattern):
         for bit in range(BITS):
             one = (value >> bit) & 1
             q, qb = ("{vdd}", "0") if one else ("0", "{vdd}")
+            low = "qb" if one else "q"
             lines.append(f".nodeset v(xmac.xcol{bit}.q{word})={q} v(xmac.xcol{bit}.qb{word})={qb}")
-    # the output latches too, which the operating point can otherwise leave balanced and drawing current
+            lines.append(f".ic v(xmac.xcol{bit}.{low}{word})=0")
     for bit in range(BITS):
-        lines.append(f".nodeset v(xmac.xcol{bit}.xout.q)=0 v(xmac.xcol{bit}.xout.qb)={{vdd}}")
+        lines.append(f".nodeset v(xmac.xcol{bit}.xout.qb)={{vdd}}")
+        lines.append(f".ic v(xmac.xcol{bit}.xout.q)=0")
     return "\n".join(lines)
 
 
@@ -228,8 +231,6 @@ cw in vss 10f
 cready ready 0 10f
 """
 
-# the sleep operating point's direct Newton iteration must converge, since gmin stepping drops the
-# nodesets: itl1 and a 1 fS shunt on every node (which moves the rail by under 1 mV) see to that.
 # ngspice lowers the time-step tolerance trtol from 7 to 1 whenever XSPICE devices are present;
 # xtrtol keeps the analog default of 7, which the leaf cells were sized with; its effect on the
 # macro's figures has not been measured (doc/design_notes.rst)
@@ -238,8 +239,7 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 option klu
-option itl1=400
-option rshunt=1e15"""
+option itl1=400"""
 
 
 def common(supplies=STEADY_SUPPLIES):

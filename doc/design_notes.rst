@@ -100,11 +100,15 @@ Settled start of the macro bench
       sleep, instead of at the request.
 
    The benches also stopped reaching the operating point directly at tt, 0 C once the
-   strong pulls were added, and fell to gmin stepping. Keeping the pull open in the
-   operating point did not help. ``option rshunt=1e15`` (1 fS on every node) lets the
-   direct iteration converge there: ``vvdd`` 1.1752 V and the checkerboard held, against
-   1.1712 V with 1e14 and a wrong state without it (operating-point runs of the macro
-   bench at tt, 0 C).
+   strong pulls were added, and fell to gmin stepping, which discards the nodesets and left
+   every cell at the same level. Keeping the pull open in the operating point did not
+   help. ``option rshunt=1e15`` (1 fS on every node) made the direct iteration converge at
+   tt, 0 C (``vvdd`` 1.1752 V), but in the next CI run the same iteration failed at tt,
+   27 C instead, in both the ``macro`` and the ``startup`` bench. The convergence of the
+   direct iteration is not something to rely on. The benches now hold the 0 node of every
+   cell and output latch at 0 with ``.ic`` through the operating point, which survives gmin
+   stepping, and leave the shunt out. The held node's true level is microvolts above 0,
+   so the operating point is not moved by it.
 
    At tt, 85 C the bitline residual still reads 29% (``macro`` at tt, ``signoff sim``),
    while ff and fs at 85 C read 2.0% and 0.17%. The cause has not been found. tt, 85 C is
