@@ -28,6 +28,15 @@ Its two ends were run first, before anything else was tuned:
    * - ``hold_snm`` at ss, 1.62 V, 0 C, no mismatch
      - 1.019 V
      - hold SNM 428 mV
+   * - ``hold_snm`` at ss, 30 mismatch samples (CI run)
+     - 1.019 V
+     - hold SNM 402.9 mV at the worst sample
+
+The ``hold_snm`` bench finds its rail from the header leaf and an equivalent of the array
+in sleep, to stay short. Its rail at ss without mismatch (1.0194 V, ``signoff sim``) is within 1 mV of the
+whole macro's operating point at the same corner (1.0188 V, ``macro`` at ss in the CI run).
+With mismatch the equivalent's rail moves with each sample (1.031 V in sample 1), and the
+``sleep`` bench's rail at ff (1.2283 V) equals the ``macro`` bench's there.
 
 The window is wide at both ends. The ratio is far below 40% because the cell pull-ups are
 reverse-biased from the n-well on ``vdda`` and the clamp drops 0.75 V, and the hold SNM at
@@ -116,8 +125,8 @@ Settled start of the macro bench
 
 Wake recovery
    The wake budget wants the rail and the bitlines back within 3.3 ns of E0, the edge that
-   closes the header. The first cut takes 4.2 ns at ss, 0 C (``macro`` at ss, measured
-   then from the header's closing, which follows E0 by about 0.3 ns). The rail is back
+   closes the header. The first cut takes 4.69 ns at ss, 0 C and 4.39 ns at ss, 85 C (CI
+   run). The rail is back
    within 1 ns, and the rest is the bitlines, which settle near 1.1 V in sleep and are
    recharged only when the precharge starts at the falling edge of E0's cycle. The wake
    time itself is 16.7 ns against 20 ns, because the first read comes at E2. Running the
