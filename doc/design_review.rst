@@ -39,7 +39,8 @@ first cut, and the bench or test that now covers it. Bench names refer to
        as it opened (see the design notes). The residual after release (drift times
        capacitance, over the ``vdda`` current) must be within 5%. Retention and wake are
        void unless the residual is met and the operating point and the released state hold
-       the pattern.
+       the pattern. Every bench run whose operating point came from ngspice's transient
+       fallback is void (``scripts/op_check.py`` as its post script).
      - ``macro`` (``settled_start``), ``sleep`` and ``hold_snm`` print the rail level and
        the pattern check
    * - D3

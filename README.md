@@ -134,6 +134,7 @@ signed off. Items not met yet are listed with their reasons in `signoff/pending`
 | `rtl/sleep_sequencer.sv` | sleep and wake sequencer |
 | `benches/` | ngspice benches, generated with their expected reads by `benches/make_benches.py` |
 | `scripts/snm.py`, `scripts/macro_check.py` | butterfly SNM, and the macro bench's readback, wake and sleep-entry figures |
-| `tests/` | pytest tests of the two scripts, with their inputs in `tests/cases/` |
+| `scripts/op_check.py` | voids a bench run whose operating point came from ngspice's transient fallback |
+| `tests/` | pytest tests of the three scripts, with their inputs in `tests/cases/`, and a check that the committed benches are what their generator types out |
 | `signoff/` | sign-off configuration, the specification's limits, and the pending list |
 | `doc/design_review.rst`, `doc/design_notes.rst` | review findings and their coverage, and the design record |
