@@ -8,7 +8,7 @@ T {gate driver, first stage} 125 -205 0 0 0.2 0.2 {}
 T {gate driver, first stage} 125 -85 0 0 0.2 0.2 {}
 T {gate driver, drives the header gate} 625 -205 0 0 0.2 0.2 {}
 T {gate driver} 625 -85 0 0 0.2 0.2 {}
-T {header switch, recovers the rail in under 1 ns} 1125 -205 0 0 0.2 0.2 {}
+T {header switch, wide enough to bring the 1.1 pF rail back within 50 mV in about 1 ns at ss} 1125 -205 0 0 0.2 0.2 {}
 T {diode clamp, long channel for a 0.5 V drop at ff} 1625 -205 0 0 0.2 0.2 {}
 N -20 -200 -20 -140 {lab=sleep}
 N -20 -140 -20 -80 {lab=sleep}
@@ -36,7 +36,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1 W=0.84 L=0.15 nf=1 mult=1 mod
 C {sky130_fd_pr/nfet_01v8.sym} 0 -80 0 0 {name=M2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 0 {name=M3 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -80 0 0 {name=M4 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=M5 W=4.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=M5 W=16.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -200 0 0 {name=M6 W=0.42 L=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 -140 0 0 {name=l1 lab=sleep}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l2 lab=vdd}

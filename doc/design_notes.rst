@@ -38,6 +38,9 @@ whole macro's operating point at the same corner (1.0188 V, ``macro`` at ss in t
 With mismatch the equivalent's rail moves with each sample (1.031 V in sample 1), and the
 ``sleep`` bench's rail at ff (1.2283 V) equals the ``macro`` bench's there.
 
+With the 16 um header of the third wake-recovery attempt (below), the ``sleep`` bench at ff
+reads 8.42% at a rail of 1.267 V, and ``hold_snm`` at ss still reads 428 mV at 1.0195 V.
+
 The window is wide at both ends. The ratio is far below 40% because the cell pull-ups are
 reverse-biased from the n-well on ``vdda`` and the clamp drops 0.75 V, and the hold SNM at
 the lowest rail is five times the 80 mV limit, so the first cut of the clamp was kept.
@@ -124,14 +127,19 @@ Settled start of the macro bench
    not among the corners that CI runs.
 
 Wake recovery
-   The wake budget wants the rail and the bitlines back within 3.3 ns of E0, the edge that
-   closes the header. The first cut takes 4.69 ns at ss, 0 C and 4.39 ns at ss, 85 C (CI
-   run). The rail is back
-   within 1 ns, and the rest is the bitlines, which settle near 1.1 V in sleep and are
-   recharged only when the precharge starts at the falling edge of E0's cycle. The wake
-   time itself is 16.7 ns against 20 ns, because the first read comes at E2. Running the
-   precharge through the whole wake state, clock high or low, is the likely fix and has not
-   been tried. This is the first recorded attempt.
+   The wake budget wants the rail and the bitlines back within 50 mV of ``vdda`` within
+   3.3 ns of E0, the edge that closes the header. Attempts, all from ``macro`` at ss:
+
+   1. First cut: 4.69 ns at 0 C and 4.39 ns at 85 C (CI run). The bitlines, which settle
+      near 0.3 V at ss in sleep, were recharged only from the falling edge of E0's cycle.
+   2. The precharge now runs through the whole wake state, clock high or low, since no
+      access is accepted there. The bitlines were back within 2 ns of E0, but the figure
+      stayed at 4.70 ns (``signoff sim``): the 4 um header took that long to bring the
+      1.1 pF rail back within 50 mV.
+   3. The header is now 16 um wide. Recovery is 1.82 ns at 0 C and 1.96 ns at 85 C, and the
+      peak ``vdda`` current on wake rose from 1.6 mA to 3.4 mA (``signoff sim``). The wider
+      header leaks more in sleep, so the rail at ff rose from 1.228 V to 1.267 V and the
+      sleep ratio from 7.66% to 8.42%. The hold SNM at ss is unchanged at 428 mV.
 
 Start-up wait
    The first ``startup`` runs compared the rail with its operating-point level 150 us after

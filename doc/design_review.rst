@@ -55,8 +55,10 @@ first cut, and the bench or test that now covers it. Bench names refer to
      - With a two-cycle wake count the wake time is 21.6 ns against 20 ns.
      - high
      - One wake cycle: E0 closes the header, E1 raises ``ready``, the read is accepted at
-       E2. The request is launched 0.2 ns after an edge.
-     - ``macro`` at ss, 0 and 85 C (``wake``), with ``recovery_ns`` printed
+       E2. The request is launched 0.2 ns after an edge. The rail and bitline recovery
+       budget of 3.3 ns needed a 16 um header and a precharge that runs through the whole
+       wake state.
+     - ``macro`` at ss, 0 and 85 C (``wake``, ``wake_recovery``)
    * - D5
      - A read accepted at the request's edge reaches ``dout`` after ``iso`` has forced it
        to 0.
@@ -68,7 +70,7 @@ first cut, and the bench or test that now covers it. Bench names refer to
      - With the cell n-well on ``vvdd`` and a clamp drop of 0.24 V the ratio is 63 to 77%.
      - high
      - Cell n-wells on ``vdda``, floating bitlines, and a diode-connected clamp pfet with
-       a long channel (1 um), whose drop at ff, 85 C is 0.75 V.
+       a long channel (1 um), whose drop at ff, 85 C is 0.71 V.
      - ``sleep`` at ff, ``hold_snm`` at ss
    * - D7
      - A ``samples`` row without ``corners`` runs at tt alone, so the read SNM minimum was

@@ -34,7 +34,7 @@ xmnc n2 c vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn
 + pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends rd_nand3
 
-.subckt row_decoder clk a0 a0b a1 a1b a2 a2b a3 a3b en we web rdy sleep
+.subckt row_decoder clk a0 a0b a1 a1b a2 a2b a3 a3b en we web rdy sleep iso
 + lclk lclkb pre_b wen sae cut
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss
 
@@ -78,8 +78,11 @@ xwle2 wlen_b wlen vdd vss rd_inv wn=2 wp=4
 xwen1 ck acc we wen_b vdd vss rd_nand3 wn=1.5 wp=1.5
 xwen2 wen_b wen vdd vss rd_inv wn=3 wp=6
 
-* precharge, on while the latches are open and never in sleep
-xpre lclkb sleep_b pre_b vdd vss rd_nand2 wn=3 wp=3
+* precharge, on while the latches are open and through the whole wake state, never in sleep;
+* in wake no access is accepted, so the bitlines recharge from E0 instead of its falling edge
+xiso iso iso_b vdd vss rd_inv
+xpor lclk iso_b pre_on vdd vss rd_nand2 wn=1.5 wp=1.5
+xpre pre_on sleep_b pre_b vdd vss rd_nand2 wn=3 wp=3
 
 * predecode and wordline drivers
 xpdlo a0 a0b a1 a1b plo0 plo1 plo2 plo3 vdd vss predecoder

@@ -59,7 +59,7 @@ xld14 din14 d14 db14 lclk lclkb vdd vss latch
 xld15 din15 d15 db15 lclk lclkb vdd vss latch
 
 * decoder and control
-xrow clk a0 a0b a1 a1b a2 a2b a3 a3b en_l we_l we_lb rdy_l sleep
+xrow clk a0 a0b a1 a1b a2 a2b a3 a3b en_l we_l we_lb rdy_l sleep iso
 + lclk lclkb pre_b wen sae cut
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss row_decoder
 
