@@ -122,9 +122,17 @@ Settled start of the macro bench
    stepping, and leave the shunt out. The held node's true level is microvolts above 0,
    so the operating point is not moved by it.
 
-   At tt, 85 C the bitline residual still reads 29% (``macro`` at tt, ``signoff sim``),
-   while ff and fs at 85 C read 2.0% and 0.17%. The cause has not been found. tt, 85 C is
-   not among the corners that CI runs.
+   The bitline residual is still missed at some corners: 8.15% at tt in the CI run after
+   the header was widened (0.18% before it), 29% at tt, 85 C and 85% at ss, 85 C, while ff
+   and fs read 2.0% and 0.16%. A run of the ``macro`` bench at tt that saved the write
+   drivers' internal nodes found the cause. The node between the top device (gate
+   ``wen``) and the off data device keeps the charge of the last write, at -0.12 V or
+   0.84 V against 0.04 V at the operating point, and relaxes by about 2 mV in 300 ns. The
+   bitlines follow it, by about 1 mV in 600 ns at tt. The effect on the sleep current is a
+   fraction of a nanoampere, but the start is not settled by the row's measure, so
+   ``settled_bitlines`` stays on the pending list. Holding both data devices on in sleep
+   would tie these nodes to ground, at the cost of more bitline leakage, and has not been
+   tried.
 
 Wake recovery
    The wake budget wants the rail and the bitlines back within 50 mV of ``vdda`` within
@@ -145,4 +153,5 @@ Start-up wait
    The first ``startup`` runs compared the rail with its operating-point level 150 us after
    the supply ramp. At ss, 0 C it was 6.3% away (CI run before the fix), which puts the
    clamp-held rail's time constant there near 54 us. The bench now waits 400 us, about
-   seven time constants, and reads 2.96% at ss (``signoff sim`` at ss).
+   seven time constants, and reads 2.96% at ss (``signoff sim`` at ss), or 3.29% with the
+   16 um header (CI run).

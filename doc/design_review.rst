@@ -109,7 +109,8 @@ first cut, and the bench or test that now covers it. Bench names refer to
        precharge, so the ratio can pass while the settled current fails.
      - high
      - The ``macro`` bench pulls ``vvdd`` and all 32 bitlines to their operating-point
-       levels, and the bitlines' residual is a row of its own. The ``sleep`` bench takes
+       levels, and the bitlines' residual is a row of its own, which is still missed at tt
+       and on the pending list. The ``sleep`` bench takes
        its sleep current in a transient from its own DC operating point, where every
        bitline is settled.
      - ``macro`` (``settled_start``, ``settled_bitlines``), ``sleep``

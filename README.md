@@ -3,7 +3,7 @@
 solsleepram is a 16-word by 16-bit 6T SRAM hard macro on SKY130 with a retention sleep
 mode. It reads and writes at 200 MHz at 1.62 V. In sleep a pfet header opens the array
 rail `vvdd`, and a diode-connected pfet clamp from the array supply `vdda` holds it about
-0.6 V to 0.75 V lower, which keeps the data while the array leaks a fraction of its hold
+0.6 V to 0.7 V lower, which keeps the data while the array leaks a fraction of its hold
 current. A synchronous sequencer owns the mode changes. A read that the host holds through
 sleep returns its data 16 ns after the wake request at typical.
 
@@ -24,7 +24,7 @@ only) and the sequencer is SystemVerilog co-simulated in ngspice. Nothing is dra
 
 ## Results
 
-All figures come from one run of `.ci/run` on a clean clone of commit 24c8944 (the CI run),
+All figures come from one run of `.ci/run` on a clean clone (the CI run),
 which ran every bench at the corners of the specification on the schematic netlists. The
 macro benches run the whole macro as transistors with the sequencer co-simulated. Nothing is
 extracted yet, so no figure is from a layout, and `read_access` is specified on the
@@ -35,13 +35,13 @@ extracted column.
 | function_tt (wrong bits read back) | 0 | 0 | tt | schematic | CI run |
 | function, every corner | 0 | 0 | all five | schematic | CI run |
 | retention, 1 us of sleep from the settled rail | 0 | 0 | all five | schematic | CI run |
-| wake, request to first correct read | at most 20 ns | 16.70 ns | ss, 0 C | schematic | CI run |
-| read_access, clock to `dout` | at most 3.5 ns (stretch 2.5) | 1.91 ns | ss, 0 C | schematic | CI run |
+| wake, request to first correct read | at most 20 ns | 16.69 ns | ss, 0 C | schematic | CI run |
+| read_access, clock to `dout` | at most 3.5 ns (stretch 2.5) | 1.92 ns | ss, 0 C | schematic | CI run |
 | read_snm, 30 mismatch samples at each corner | at least 90 mV | 305.6 mV | sf, sample 18 | schematic | CI run |
 | hold_snm at the settled rail, 30 mismatch samples | at least 80 mV | 402.9 mV | ss, sample 20 | schematic | CI run |
-| sleep_ratio, `vdda` in sleep over ungated hold | at most 40% (stretch 25%) | 7.66% | ff, 85 C | schematic | CI run |
-| power, 200 MHz alternating reads and writes | at most 1 mW | 0.847 mW | tt | schematic | CI run |
-| startup_rail, rail after the supply ramp | at most 5% | 2.96% | ss | schematic | CI run |
+| sleep_ratio, `vdda` in sleep over ungated hold | at most 40% (stretch 25%) | 8.42% | ff, 85 C | schematic | CI run |
+| power, 200 MHz alternating reads and writes | at most 1 mW | 0.849 mW | tt | schematic | CI run |
+| startup_rail, rail after the supply ramp | at most 5% | 3.29% | ss | schematic | CI run |
 | startup, wrong bits after the ramp | 0 | 0 | all five | schematic | CI run |
 | model_agreement | at most 10% | not built | | | pending |
 | sequencer bench, reset test and flow (nine rows) | | not built | | | pending |
@@ -51,21 +51,21 @@ The project adds rows of its own for cases that a review of the plan raised:
 | row | limit | figure | worst corner | run |
 |---|---|---|---|---|
 | sleep_entry_edges, clock edges needed to reach sleep | exactly 2 | 2 | all five | CI run |
-| settled_start, rail residual at the start of sleep | at most 5% | 0.25% | ss | CI run |
-| settled_bitlines, bitline residual at the start of sleep | at most 5% | 2.03% | ff | CI run |
-| wake_recovery, rail and bitlines back after the header closes | at most 3.3 ns | 4.69 ns (missed) | ss, 0 C | CI run |
+| settled_start, rail residual at the start of sleep | at most 5% | 0.15% | ss | CI run |
+| settled_bitlines, bitline residual at the start of sleep | at most 5% | 8.15% (missed, pending) | tt | CI run |
+| wake_recovery, rail and bitlines back after the edge that closes the header | at most 3.3 ns | 1.96 ns | ss, 85 C | CI run |
 
 Other figures of the same run, printed by the benches:
 
 | figure | value | corner |
 |---|---|---|
-| sleep rail `vvdd` | 1.228 V at 1.98 V, 1.207 V at 1.8 V, 1.019 V at 1.62 V | ff, tt, ss |
-| `vdda` current, sleep and ungated hold | 75 nA and 981 nA | ff, 85 C |
-| whole macro (`vdd` plus `vdda`), sleep and ungated hold | 6.06 uA and 8.55 uA | ff, 85 C |
+| sleep rail `vvdd` | 1.267 V at 1.98 V, 1.211 V at 1.8 V, 1.019 V at 1.62 V | ff, tt, ss |
+| `vdda` current, sleep and ungated hold | 83 nA and 982 nA | ff, 85 C |
+| whole macro (`vdd` plus `vdda`), sleep and ungated hold | 6.11 uA and 8.55 uA | ff, 85 C |
 | floating bitlines in sleep (column 0) | 1.79 V and 1.96 V | ff, 85 C |
-| power split, `vdd` and `vdda` | 0.562 mW and 0.285 mW | tt |
-| peak `vdda` current on wake | 2.2 mA | ff |
-| read access, rising and falling `dout` | 1.91 ns and 1.77 ns | ss, 0 C |
+| power split, `vdd` and `vdda` | 0.567 mW and 0.283 mW | tt |
+| peak `vdda` current on wake | 3.4 mA | ss, 0 C |
+| read access, rising and falling `dout` | 1.92 ns and 1.77 ns | ss, 0 C |
 
 The CI run took 8 minutes 24 seconds of wall time on 8 cores and 53 CPU-minutes in all,
 against a budget of 100. The longest single run, the macro bench at sf, took 5.5 minutes of
