@@ -96,13 +96,13 @@ first cut, and the bench or test that now covers it. Bench names refer to
        would add 75 CPU-minutes.
      - high
      - CI is budgeted at 100 CPU-minutes, and faults are to be aimed at short benches. The
-       CI run without faults took 53 CPU-minutes (README).
+       CI run without faults took 58 CPU-minutes (README).
      - CI's own time
    * - D11
      - 200 idle clock cycles in sleep took most of the longest run's time.
      - medium
      - The clock stops low in sleep and restarts two cycles before the wake request. The
-       longest macro run took 5.5 minutes on one thread in the CI run.
+       longest macro run took 6.2 minutes on one thread in the CI run.
      - ``macro`` run time, recorded in the README
    * - R1
      - Sleep current and wake are measured with the bitlines still charged from the last

@@ -67,8 +67,8 @@ Other figures of the same run, printed by the benches:
 | peak `vdda` current on wake | 3.4 mA | ss, 0 C |
 | read access, rising and falling `dout` | 1.92 ns and 1.77 ns | ss, 0 C |
 
-The CI run took 8 minutes 24 seconds of wall time on 8 cores and 53 CPU-minutes in all,
-against a budget of 100. The longest single run, the macro bench at sf, took 5.5 minutes of
+The CI run took 8 minutes 59 seconds of wall time on 8 cores and 58 CPU-minutes in all,
+against a budget of 100. The longest single run, the macro bench at sf, took 6.2 minutes of
 wall time on one thread while the other runs shared the machine, so its CPU time was at
 most that, against a budget of 8 minutes.
 
