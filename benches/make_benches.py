@@ -149,11 +149,10 @@ def kit(name, d, g, s, b, kind, w, l, extra=""):
 
 def pulls(nodes):
     # each node is sampled at the t=0 operating point onto a capacitor, which a unity buffer
-    # copies; the pull stays open in the operating point, whose loop through the buffer would
-    # leave the rail's equation all but singular. The buffer drives the node back through a
-    # switch when sleep begins, so that vsense
-    # reads the pull's current without the capacitor's dv/dt. Bench-only switches: a kit
-    # transmission gate kicked the floating bitlines by 90 mV and the rail by 5 mV as it opened
+    # copies. The pull stays open in the operating point, because its loop through the buffer
+    # would leave the rail's equation all but singular, and closes when sleep begins. The
+    # switches are bench-only: a kit transmission gate kicked the floating bitlines by 90 mV
+    # and the rail by 5 mV as it opened
     lines = []
     for index, node in enumerate(nodes):
         lines.append(f"ssample{index} {node} sampled{index} sample 0 bench_switch")

@@ -3,7 +3,23 @@ Design notes
 
 Failures met while bringing up the first cut, each with its cause and fix, and the record
 of every limit that needed more than one attempt. A figure names the run that made it: a
-``signoff sim`` of one bench at one corner while designing, or the CI run of ``make test``.
+``signoff sim`` of one bench at one corner while designing, or one of these whole runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - What ran
+   * - full run 1
+     - ``signoff run`` of the working tree, before the settled-start and operating-point fixes
+   * - CI run 1
+     - ``.ci/run`` on a clean clone of commit 8fe24e6 (with the node shunt)
+   * - CI run 2
+     - ``.ci/run`` of commit 24c8944, before the wake-recovery fixes
+   * - CI run 3
+     - ``.ci/run`` of commit 1311802, after them
+   * - final CI run
+     - ``.ci/run`` of commit 11cd41e, whose figures the README gives
 
 Clamp window
 ------------
@@ -28,21 +44,23 @@ Its two ends were run first, before anything else was tuned:
    * - ``hold_snm`` at ss, 1.62 V, 0 C, no mismatch
      - 1.019 V
      - hold SNM 428 mV
-   * - ``hold_snm`` at ss, 30 mismatch samples (CI run)
+   * - ``hold_snm`` at ss, 30 mismatch samples (final CI run)
      - 1.019 V
      - hold SNM 402.9 mV at the worst sample
 
 The ``hold_snm`` bench finds its rail from the header leaf and an equivalent of the array
-in sleep, to stay short. Its rail at ss without mismatch (1.0194 V, ``signoff sim``) is within 1 mV of the
-whole macro's operating point at the same corner (1.0188 V, ``macro`` at ss in the CI run).
-With mismatch the equivalent's rail moves with each sample (1.031 V in sample 1), and the
-``sleep`` bench's rail at ff (1.2283 V) equals the ``macro`` bench's there.
+in sleep, to stay short. Its rail at ss without mismatch (1.0194 V, ``signoff sim``) is
+within 1 mV of the whole macro's operating point at the same corner (1.0188 V, ``macro`` at
+ss in the final CI run).
+With mismatch the equivalent's rail moves with each sample (1.031 V in sample 1 of CI run
+2), and the ``sleep`` bench's rail at ff (1.2283 V) equaled the ``macro`` bench's there
+(``signoff sim`` runs of both with the 4 um header).
 
 With the 16 um header of the third wake-recovery attempt (below), the ``sleep`` bench at ff
 reads 8.42% at a rail of 1.267 V, and ``hold_snm`` at ss still reads 428 mV at 1.0195 V.
 
 The window is wide at both ends. The ratio is far below 40% because the cell pull-ups are
-reverse-biased from the n-well on ``vdda`` and the clamp drops 0.75 V, and the hold SNM at
+reverse-biased from the n-well on ``vdda`` and the clamp drops 0.71 V (final CI run), and the hold SNM at
 the lowest rail is five times the 80 mV limit, so the first cut of the clamp was kept.
 
 Bring-up failures
@@ -58,8 +76,9 @@ Co-simulation time reversal
 Operating point lost its nodesets
    At tt, 27 C the first operating point in sleep fell to dynamic gmin stepping, which
    discards the nodesets, and every cell came out at q = qb = 0.36 V with ``vvdd`` at
-   0.78 V. ``option itl1=400`` lets the direct Newton iteration converge from the
-   nodesets (``vvdd`` 1.206 V and the checkerboard held at tt, 27 C).
+   0.78 V. ``option itl1=400`` let the direct Newton iteration converge from the
+   nodesets (``vvdd`` 1.206 V and the checkerboard held at tt, 27 C). This did not last,
+   and ``.ic`` replaced it (see the settled start below).
 
 One analysis a deck
    ``d_cosim`` can run only in the first analysis of an ngspice process. A second analysis
@@ -115,16 +134,17 @@ Settled start of the macro bench
    strong pulls were added, and fell to gmin stepping, which discards the nodesets and left
    every cell at the same level. Keeping the pull open in the operating point did not
    help. ``option rshunt=1e15`` (1 fS on every node) made the direct iteration converge at
-   tt, 0 C (``vvdd`` 1.1752 V), but in the next CI run the same iteration failed at tt,
+   tt, 0 C (``vvdd`` 1.1752 V), but in CI run 1 the same iteration failed at tt,
    27 C instead, in both the ``macro`` and the ``startup`` bench. The convergence of the
    direct iteration is not something to rely on. The benches now hold the 0 node of every
    cell and output latch at 0 with ``.ic`` through the operating point, which survives gmin
    stepping, and leave the shunt out. The held node's true level is microvolts above 0,
    so the operating point is not moved by it.
 
-   The bitline residual is still missed at some corners: 8.15% at tt in the CI run after
-   the header was widened (0.18% before it), 29% at tt, 85 C and 85% at ss, 85 C, while ff
-   and fs read 2.0% and 0.16%. A run of the ``macro`` bench at tt that saved the write
+   The bitline residual is still missed at some corners: 8.15% at tt after the header was
+   widened (CI run 3 and the final CI run; 0.18% before it in CI run 2), 29% at tt, 85 C
+   (``signoff sim``) and 85% at ss, 85 C (CI run 3, a corner no row judges it at), while
+   ff and fs read 2.0% and 0.16% (final CI run). A run of the ``macro`` bench at tt that saved the write
    drivers' internal nodes found the cause. The node between the top device (gate
    ``wen``) and the off data device keeps the charge of the last write, at -0.12 V or
    0.84 V against 0.04 V at the operating point, and relaxes by about 2 mV in 300 ns. The
@@ -138,7 +158,7 @@ Wake recovery
    The wake budget wants the rail and the bitlines back within 50 mV of ``vdda`` within
    3.3 ns of E0, the edge that closes the header. Attempts, all from ``macro`` at ss:
 
-   1. First cut: 4.69 ns at 0 C and 4.39 ns at 85 C (CI run). The bitlines, which settle
+   1. First cut: 4.69 ns at 0 C and 4.39 ns at 85 C (CI run 2). The bitlines, which settle
       near 0.3 V at ss in sleep, were recharged only from the falling edge of E0's cycle.
    2. The precharge now runs through the whole wake state, clock high or low, since no
       access is accepted there. The bitlines were back within 2 ns of E0, but the figure
@@ -147,11 +167,18 @@ Wake recovery
    3. The header is now 16 um wide. Recovery is 1.82 ns at 0 C and 1.96 ns at 85 C, and the
       peak ``vdda`` current on wake rose from 1.6 mA to 3.4 mA (``signoff sim``). The wider
       header leaks more in sleep, so the rail at ff rose from 1.228 V to 1.267 V and the
-      sleep ratio from 7.66% to 8.42%. The hold SNM at ss is unchanged at 428 mV.
+      sleep ratio from 7.66% (CI run 2) to 8.42% (final CI run). The hold SNM at ss is
+      unchanged at 428 mV (``signoff sim``, no mismatch).
 
 Start-up wait
    The first ``startup`` runs compared the rail with its operating-point level 150 us after
-   the supply ramp. At ss, 0 C it was 6.3% away (CI run before the fix), which puts the
+   the supply ramp. At ss, 0 C it was 6.3% away (full run 1), which puts the
    clamp-held rail's time constant there near 54 us. The bench now waits 400 us, about
    seven time constants, and reads 2.96% at ss (``signoff sim`` at ss), or 3.29% with the
-   16 um header (CI run).
+   16 um header (final CI run).
+
+Time-step tolerance
+   ngspice lowers the transient's ``trtol`` from 7 to 1 whenever XSPICE devices are in the
+   circuit, which the sequencer's bridges are. The benches set ``xtrtol=7``, the analog
+   default that the leaf cells were sized with. No run compared the macro's figures at the
+   two tolerances, so the effect of this setting is not known.

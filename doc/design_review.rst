@@ -70,7 +70,7 @@ first cut, and the bench or test that now covers it. Bench names refer to
      - With the cell n-well on ``vvdd`` and a clamp drop of 0.24 V the ratio is 63 to 77%.
      - high
      - Cell n-wells on ``vdda``, floating bitlines, and a diode-connected clamp pfet with
-       a long channel (1 um), whose drop at ff, 85 C is 0.71 V.
+       a long channel (1 um), whose drop at ff, 85 C is 0.71 V (final CI run).
      - ``sleep`` at ff, ``hold_snm`` at ss
    * - D7
      - A ``samples`` row without ``corners`` runs at tt alone, so the read SNM minimum was

@@ -24,7 +24,7 @@ only) and the sequencer is SystemVerilog co-simulated in ngspice. Nothing is dra
 
 ## Results
 
-All figures come from one run of `.ci/run` on a clean clone (the CI run),
+All figures come from one run of `.ci/run` on a clean clone of commit 11cd41e (the CI run),
 which ran every bench at the corners of the specification on the schematic netlists. The
 macro benches run the whole macro as transistors with the sequencer co-simulated. Nothing is
 extracted yet, so no figure is from a layout, and `read_access` is specified on the
