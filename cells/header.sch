@@ -6,7 +6,7 @@ S {}
 E {}
 T {gate driver, first stage} 125 -205 0 0 0.2 0.2 {}
 T {gate driver, first stage} 125 -85 0 0 0.2 0.2 {}
-T {gate driver, drives the header gate} 625 -205 0 0 0.2 0.2 {}
+T {gate driver on vdda, so that the header is off in sleep with vdd below vdda} 625 -205 0 0 0.2 0.2 {}
 T {gate driver} 625 -85 0 0 0.2 0.2 {}
 T {header switch, wide enough to bring the 1.1 pF rail back within 50 mV in about 1 ns at ss} 1125 -205 0 0 0.2 0.2 {}
 T {diode clamp, long channel for a 0.5 V drop at ff} 1625 -205 0 0 0.2 0.2 {}
@@ -44,8 +44,8 @@ C {devices/lab_pin.sym} 20 -200 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 20 -140 0 1 {name=l4 lab=sb}
 C {devices/lab_pin.sym} 20 -80 0 1 {name=l5 lab=vss}
 C {devices/lab_pin.sym} 20 -50 0 1 {name=l6 lab=vss}
-C {devices/lab_pin.sym} 520 -230 0 1 {name=l7 lab=vdd}
-C {devices/lab_pin.sym} 520 -200 0 1 {name=l8 lab=vdd}
+C {devices/lab_pin.sym} 520 -230 0 1 {name=l7 lab=vdda}
+C {devices/lab_pin.sym} 520 -200 0 1 {name=l8 lab=vdda}
 C {devices/lab_pin.sym} 520 -140 0 1 {name=l9 lab=hg}
 C {devices/lab_pin.sym} 520 -80 0 1 {name=l10 lab=vss}
 C {devices/lab_pin.sym} 520 -50 0 1 {name=l11 lab=vss}

@@ -1,7 +1,7 @@
 * solsleepram column: sixteen cells on one bitline pair with their periphery
 
 .subckt column wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b wen d db sae cut sleep iso dout vvdd vdda vdd vss
++ pre_b wen_b d db sae cut sleep_b iso dout vvdd vdda vdd vss
 
 * cells, row 0 nearest the periphery
 xcell0 bl blb wl0 q0 qb0 vvdd vdda vss bitcell
@@ -23,12 +23,9 @@ xcell15 bl blb wl15 q15 qb15 vvdd vdda vss bitcell
 
 * periphery
 xpre bl blb pre_b vdda precharge
-xwd bl blb d db wen vss write_driver
-xsa bl blb sae cut rd0 rd1 vdd vss sleep sense_amp
+xwd bl blb d db wen_b vdd vss write_driver
+xsa bl blb sae cut rd0 rd1 vdd vss sleep_b sense_amp
 xout rd0 rd1 sae iso dout vdd vss dout_latch
 
-* estimated bitline wire load
-cblw bl vss 10f
-cblbw blb vss 10f
 
 .ends column

@@ -35,8 +35,8 @@ xmnc n2 c vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn
 .ends rd_nand3
 
 .subckt row_decoder clk a0 a0b a1 a1b a2 a2b a3 a3b en we web rdy sleep iso
-+ lclk lclkb pre_b wen sae cut
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss
++ lclk lclkb pre_b wen_b sae cut sleep_b
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda vdd vss
 
 * clock buffer
 xck1 clk clkb1 vdd vss rd_inv wn=0.84 wp=1.68
@@ -51,6 +51,8 @@ xld4 ld3 ld4 vdd vss rd_inv wn=0.42 wp=0.84
 xld5 ld4 ckd_b vdd vss rd_inv wn=0.42 wp=0.84
 xlclk clkb1 ckd_b lclk vdd vss rd_nand2 wn=2 wp=2
 xlclkb lclk lclkb vdd vss rd_inv wn=1.5 wp=3
+clclkw lclk vss 20f
+clclkbw lclkb vss 20f
 
 * sleep
 xsl sleep sleep_b vdd vss rd_inv wn=0.84 wp=1.68
@@ -60,6 +62,8 @@ xacc1 en rdy acc_b vdd vss rd_nand2
 xacc2 acc_b acc vdd vss rd_inv
 xrd1 acc web rdacc_b vdd vss rd_nand2
 xrd2 rdacc_b rdacc vdd vss rd_inv
+xwr1 acc we wracc_b vdd vss rd_nand2
+xwr2 wracc_b wracc vdd vss rd_inv
 
 * sense enable: chain delay from the clock, reads only, ends at the falling edge
 xchain ck ckd2 vdd vss delay_chain
@@ -69,20 +73,25 @@ csaew sae vss 20f
 
 * bitline pass cut at sense and in sleep
 xcut sae_b sleep_b cut vdd vss rd_nand2 wn=3 wp=3
+ccutw cut vss 20f
 
 * wordline enable, ends at sae for reads
 xwle1 ck acc sae_b wlen_b vdd vss rd_nand3 wn=1.5 wp=1.5
 xwle2 wlen_b wlen vdd vss rd_inv wn=2 wp=4
 
-* write enable, high phase of a write
-xwen1 ck acc we wen_b vdd vss rd_nand3 wn=1.5 wp=1.5
-xwen2 wen_b wen vdd vss rd_inv wn=3 wp=6
+* write enable, high phase of a write once the precharge is off; pre_b low forces it off
+xwen1 ck wracc pre_b wen_x vdd vss rd_nand3 wn=1.5 wp=1.5
+xwen2 wen_x wen vdd vss rd_inv wn=1 wp=2
+xwen3 wen wen_b vdd vss rd_inv wn=3 wp=6
+cwenw wen_b vss 20f
 
 * precharge, on while the latches are open and through the whole wake state, never in sleep;
 * in wake no access is accepted, so the bitlines recharge from E0 instead of its falling edge
 xiso iso iso_b vdd vss rd_inv
 xpor lclk iso_b pre_on vdd vss rd_nand2 wn=1.5 wp=1.5
-xpre pre_on sleep_b pre_b vdd vss rd_nand2 wn=3 wp=3
+* last stage on vdda, so that the precharge pfets are off in sleep with vdd below vdda
+xpre pre_on sleep_b pre_b vdda vss rd_nand2 wn=3 wp=3
+cprew pre_b vss 20f
 
 * predecode and wordline drivers
 xpdlo a0 a0b a1 a1b plo0 plo1 plo2 plo3 vdd vss predecoder

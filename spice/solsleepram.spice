@@ -60,8 +60,8 @@ xld15 din15 d15 db15 lclk lclkb vdd vss latch
 
 * decoder and control
 xrow clk a0 a0b a1 a1b a2 a2b a3 a3b en_l we_l we_lb rdy_l sleep iso
-+ lclk lclkb pre_b wen sae cut
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss row_decoder
++ lclk lclkb pre_b wen_b sae cut sleep_b
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda vdd vss row_decoder
 
 * estimated wordline wire loads
 cwl0 wl0 vss 12f
@@ -83,37 +83,37 @@ cwl15 wl15 vss 12f
 
 * array
 xcol0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b wen d0 db0 sae cut sleep iso dout0 vvdd vdda vdd vss column
++ pre_b wen_b d0 db0 sae cut sleep_b iso dout0 vvdd vdda vdd vss column
 xcol1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b wen d1 db1 sae cut sleep iso dout1 vvdd vdda vdd vss column
++ pre_b wen_b d1 db1 sae cut sleep_b iso dout1 vvdd vdda vdd vss column
 xcol2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b wen d2 db2 sae cut sleep iso dout2 vvdd vdda vdd vss column
++ pre_b wen_b d2 db2 sae cut sleep_b iso dout2 vvdd vdda vdd vss column
 xcol3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b wen d3 db3 sae cut sleep iso dout3 vvdd vdda vdd vss column
++ pre_b wen_b d3 db3 sae cut sleep_b iso dout3 vvdd vdda vdd vss column
 xcol4 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b wen d4 db4 sae cut sleep iso dout4 vvdd vdda vdd vss column
++ pre_b wen_b d4 db4 sae cut sleep_b iso dout4 vvdd vdda vdd vss column
 xcol5 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b wen d5 db5 sae cut sleep iso dout5 vvdd vdda vdd vss column
++ pre_b wen_b d5 db5 sae cut sleep_b iso dout5 vvdd vdda vdd vss column
 xcol6 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b wen d6 db6 sae cut sleep iso dout6 vvdd vdda vdd vss column
++ pre_b wen_b d6 db6 sae cut sleep_b iso dout6 vvdd vdda vdd vss column
 xcol7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b wen d7 db7 sae cut sleep iso dout7 vvdd vdda vdd vss column
++ pre_b wen_b d7 db7 sae cut sleep_b iso dout7 vvdd vdda vdd vss column
 xcol8 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b wen d8 db8 sae cut sleep iso dout8 vvdd vdda vdd vss column
++ pre_b wen_b d8 db8 sae cut sleep_b iso dout8 vvdd vdda vdd vss column
 xcol9 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b wen d9 db9 sae cut sleep iso dout9 vvdd vdda vdd vss column
++ pre_b wen_b d9 db9 sae cut sleep_b iso dout9 vvdd vdda vdd vss column
 xcol10 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b wen d10 db10 sae cut sleep iso dout10 vvdd vdda vdd vss column
++ pre_b wen_b d10 db10 sae cut sleep_b iso dout10 vvdd vdda vdd vss column
 xcol11 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b wen d11 db11 sae cut sleep iso dout11 vvdd vdda vdd vss column
++ pre_b wen_b d11 db11 sae cut sleep_b iso dout11 vvdd vdda vdd vss column
 xcol12 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b wen d12 db12 sae cut sleep iso dout12 vvdd vdda vdd vss column
++ pre_b wen_b d12 db12 sae cut sleep_b iso dout12 vvdd vdda vdd vss column
 xcol13 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b wen d13 db13 sae cut sleep iso dout13 vvdd vdda vdd vss column
++ pre_b wen_b d13 db13 sae cut sleep_b iso dout13 vvdd vdda vdd vss column
 xcol14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b wen d14 db14 sae cut sleep iso dout14 vvdd vdda vdd vss column
++ pre_b wen_b d14 db14 sae cut sleep_b iso dout14 vvdd vdda vdd vss column
 xcol15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b wen d15 db15 sae cut sleep iso dout15 vvdd vdda vdd vss column
++ pre_b wen_b d15 db15 sae cut sleep_b iso dout15 vvdd vdda vdd vss column
 
 * retention rail
 xhdr sleep vvdd vdda vdd vss header
