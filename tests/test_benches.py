@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-GENERATED = ["macro.sp", "macro.expect.json", "read.sp", "sleep.sp", "power.sp", "startup.sp", "hold_snm.sp"]
+GENERATED = ["macro.sp", "macro.expect.json", "read.sp", "hold.sp", "sleep.sp", "power.sp", "startup.sp", "hold_snm.sp"]
 
 
 def test_committed_benches_are_regenerated(tmp_path):
