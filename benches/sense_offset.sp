@@ -21,19 +21,28 @@ xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 xwordpass0 vdda wl0 word0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=6.3 nf=15 ad=0.9744 as=0.9744 pd=11.36 ps=11.36
 xwordhold0 word0 vdda 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=15 nf=15 ad=2.32 as=2.32 pd=20.64 ps=20.64
 xwordpass1 vdda wl0 vdda 0 sky130_fd_pr__nfet_01v8 L=0.15 W=6.3 nf=15 ad=0.9744 as=0.9744 pd=11.36 ps=11.36
-cwl0 wl0 0 12f
+* wordline wire of the other 15 columns, 1.39 fF each from the column's capacitance
+* extraction, and the 2 fF stub from the driver as in the macro
+cwl0 wl0 0 22.9f
 
 * the other 15 columns' periphery on the shared controls, each leaf transistor type as the
 * fingers of one device with its source and drain at the rail it rests at: sense tail and
 * output latch on sae, sense pass on cut, precharge on pre_b, write driver on wen_b
-xsaetail 0 sae 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=30 nf=15 ad=4.64 as=4.64 pd=36.64 ps=36.64
+xsaetail 0 sae 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=15 nf=15 ad=2.32 as=2.32 pd=20.64 ps=20.64
 xsaelatchn 0 sae 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=25.2 nf=30 ad=3.654 as=3.898 pd=33.9 ps=36.16
 xsaelatchp vdd sae vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12.6 nf=30 ad=1.827 as=1.949 pd=21.3 ps=22.72
 xcutpass vdda cut vdda vdd sky130_fd_pr__pfet_01v8 L=0.15 W=30 nf=30 ad=4.35 as=4.64 pd=38.7 ps=41.28
-xprecharge vdda pre_b vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=30 nf=30 ad=4.35 as=4.64 pd=38.7 ps=41.28
+xprecharge vdda pre_b vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=18 nf=30 ad=2.61 as=2.784 pd=26.7 ps=28.48
 xprequal vdda pre_b vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=7.5 nf=15 ad=1.16 as=1.16 pd=12.64 ps=12.64
 xwenp vdd wen_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=30 nf=30 ad=4.35 as=4.64 pd=38.7 ps=41.28
 xwenn 0 wen_b 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=12.6 nf=30 ad=1.827 as=1.949 pd=21.3 ps=22.72
+
+* the wire of the shared controls across the other 15 columns, from the column's capacitance
+* extraction: sae 1.97 fF, cut 1.44 fF, pre_b 1.24 fF and wen_b 1.84 fF a column
+csaewires sae 0 29.6f
+ccutwires cut 0 21.6f
+cprewires pre_b 0 18.6f
+cwenwires wen_b 0 27.5f
 
 * clocks of the 23 input latches
 xlclkn 0 lclk 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=9.66 nf=23 ad=1.462 as=1.462 pd=17.04 ps=17.04

@@ -12,7 +12,7 @@ T {output inverter, drives the predecoder or write driver} 1125 -205 0 0 0.2 0.2
 T {output inverter} 1125 -85 0 0 0.2 0.2 {}
 T {feedback gate, closes the loop while lclk is high} 1625 -85 0 0 0.2 0.2 {}
 T {feedback gate} 1625 -205 0 0 0.2 0.2 {}
-T {input delay, long channel: data launched at the clock edge arrives after the input gate has closed} 2125 -205 0 0 0.2 0.2 {}
+T {input delay, long channel: data launched at the clock edge arrives after the input gate has closed; narrow, as it switches on every input change} 2125 -205 0 0 0.2 0.2 {}
 T {input delay} 2125 -85 0 0 0.2 0.2 {}
 T {input delay} 2625 -205 0 0 0.2 0.2 {}
 T {input delay} 2625 -85 0 0 0.2 0.2 {}
@@ -69,7 +69,7 @@ C {devices/lab_pin.sym} 1520 -200 0 1 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 1480 -80 0 0 {name=l22 lab=lclk}
 C {devices/lab_pin.sym} 1520 -80 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 1520 -50 0 1 {name=l24 lab=x}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -200 0 0 {name=M9 W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -200 0 0 {name=M9 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -230 0 1 {name=l30 lab=vdd}
 C {devices/lab_pin.sym} 1980 -200 0 0 {name=l31 lab=d}
 C {devices/lab_pin.sym} 2020 -200 0 1 {name=l32 lab=vdd}
@@ -79,7 +79,7 @@ C {devices/lab_pin.sym} 2020 -110 0 1 {name=l34 lab=dn}
 C {devices/lab_pin.sym} 1980 -80 0 0 {name=l35 lab=d}
 C {devices/lab_pin.sym} 2020 -80 0 1 {name=l36 lab=vss}
 C {devices/lab_pin.sym} 2020 -50 0 1 {name=l37 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 -200 0 0 {name=M11 W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 -200 0 0 {name=M11 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 -230 0 1 {name=l38 lab=vdd}
 C {devices/lab_pin.sym} 2480 -200 0 0 {name=l39 lab=dn}
 C {devices/lab_pin.sym} 2520 -200 0 1 {name=l40 lab=vdd}

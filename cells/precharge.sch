@@ -4,15 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {recharges 30 fF by 1.6 V in under 1 ns} 125 -205 0 0 0.2 0.2 {}
-T {recharges 30 fF by 1.6 V in under 1 ns} 1125 -205 0 0 0.2 0.2 {}
-T {equalizer, half the precharge width} 625 -205 0 0 0.2 0.2 {}
+T {0.6 um: 30 fF back by 1.6 V in about 1 ns at ss by hand, inside the 2.5 ns low phase; wider only loads pre_b} 125 -205 0 0 0.2 0.2 {}
+T {0.6 um: 30 fF back by 1.6 V in about 1 ns at ss by hand, inside the 2.5 ns low phase; wider only loads pre_b} 1125 -205 0 0 0.2 0.2 {}
+T {equalizer, 0.5 um: evens the pair while the pfets recharge it} 625 -205 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -260 0 0 {name=p1 lab=bl}
 C {devices/iopin.sym} -400 -230 0 0 {name=p2 lab=blb}
 C {devices/ipin.sym} -400 -200 0 0 {name=p3 lab=pre_b}
 C {devices/iopin.sym} -400 -170 0 0 {name=p4 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1 W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=M2 W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1 W=0.6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=M2 W=0.6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 0 {name=M3 W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l1 lab=vdda}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 lab=pre_b}

@@ -10,7 +10,7 @@ T {latch pull-up, L = 0.3 to limit the current from vdda-precharged bitlines int
 T {latch pull-up} 1125 -205 0 0 0.2 0.2 {}
 T {latch pair, long channel for low offset} 625 -85 0 0 0.2 0.2 {}
 T {latch pair, long channel for low offset} 1125 -85 0 0 0.2 0.2 {}
-T {tail switch} 875 35 0 0 0.2 0.2 {}
+T {tail switch, 1 um: 2 um read 0.02 ns faster at ss and cost 14 uW more at tt} 875 35 0 0 0.2 0.2 {}
 T {output inverter, rd0 high when bl is low; L = 0.3 for less vdd leakage in sleep, where sl and sr rest at vdd} 2125 -205 0 0 0.2 0.2 {}
 T {output inverter, trips low so the bitline swing does not set it} 2125 -85 0 0 0.2 0.2 {}
 T {output inverter, rd1 high when blb is low} 2625 -205 0 0 0.2 0.2 {}
@@ -53,7 +53,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 0 {name=M3 W=0.6 L=0.3 nf=1 mult=1 mod
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=M4 W=0.6 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -80 0 0 {name=M5 W=1.5 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -80 0 0 {name=M6 W=1.5 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 750 40 0 0 {name=M7 W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 750 40 0 0 {name=M7 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -200 0 0 {name=M8 W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -80 0 0 {name=M9 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 -200 0 0 {name=M10 W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}

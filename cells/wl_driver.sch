@@ -10,7 +10,7 @@ T {nand3 pull-up} 1125 -385 0 0 0.2 0.2 {}
 T {nand3 stack, wlen nearest the output for the fast edge} 125 -265 0 0 0.2 0.2 {}
 T {nand3 stack} 125 -145 0 0 0.2 0.2 {}
 T {nand3 stack} 125 -25 0 0 0.2 0.2 {}
-T {wordline driver, 45 fF to 50% in 60 ps} 1625 -325 0 0 0.2 0.2 {}
+T {wordline driver, 2 um: 4 um gave the split at sae sooner but cost 29 uW at tt} 1625 -325 0 0 0.2 0.2 {}
 T {wordline driver} 1625 -205 0 0 0.2 0.2 {}
 N 20 -350 20 -320 {lab=wlb}
 N 20 -320 20 -290 {lab=wlb}

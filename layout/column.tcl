@@ -261,9 +261,11 @@ proc draw_precharge {} {
     set row 1.16
     set pre_track 2.41
 
+    # the precharge pfets sit 0.2 um higher than the equaliser, so that all three share the
+    # top edge of their diffusion and the gate track above it
     set pads {}
-    foreach {x w} {1.675 1.0 2.88 0.5 3.885 1.0} {
-        lappend pads $x [pfet $w 0.15 $x $row 1 0]
+    foreach {x w y} [list 1.675 0.6 [expr {$row + 0.2}] 2.88 0.5 $row 3.885 0.6 [expr {$row + 0.2}]] {
+        lappend pads $x [pfet $w 0.15 $x $y 1 0]
     }
     foreach {x pad} $pads {
         run1 $x $pad $pre_track 0.29
@@ -272,8 +274,8 @@ proc draw_precharge {} {
     bar2 0 $column_width $pre_track
 
     # bitlines from the array; the equaliser reaches bl on metal1, blb on metal2
-    run1 1.895 -0.1 [expr {$row - 0.5}]
-    run1 4.105 -0.1 [expr {$row - 0.5}]
+    run1 1.895 -0.1 [expr {$row - 0.1}]
+    run1 4.105 -0.1 [expr {$row - 0.1}]
     bar1 1.78 2.775 $row
     via1 3.10 [expr {$row - 0.1}]
     via1 4.105 [expr {$row - 0.1}]
@@ -504,15 +506,15 @@ proc draw_sense_amp {} {
     # tail device
     set tail_row -13.4
     set sense_track [expr {$bottom + 0.3}]
-    set pad_sae [nfet 2.0 0.15 2.2 $tail_row 0 1]
-    via1 1.98 [expr {$tail_row + 0.5}]
-    via2 1.98 [expr {$tail_row + 0.5}]
-    run3 2.2 [expr {$tail_row + 0.5}] $c_row
-    rect metal3 1.815 [expr {$tail_row + 0.335}] 2.35 [expr {$tail_row + 0.9}]
-    via1 2.42 [expr {$tail_row - 0.5}]
-    bar2 0.2 2.58 [expr {$tail_row - 0.5}]
-    supply vss [expr {$tail_row - 0.5}]
-    tap substrate 0.9 [expr {$tail_row - 0.5}]
+    set pad_sae [nfet 1.0 0.15 2.2 $tail_row 0 1]
+    via1 1.98 [expr {$tail_row + 0.25}]
+    via2 1.98 [expr {$tail_row + 0.25}]
+    run3 2.2 [expr {$tail_row + 0.25}] $c_row
+    rect metal3 1.815 [expr {$tail_row + 0.085}] 2.35 [expr {$tail_row + 0.6}]
+    via1 2.42 [expr {$tail_row - 0.25}]
+    bar2 0.2 2.58 [expr {$tail_row - 0.25}]
+    supply vss [expr {$tail_row - 0.25}]
+    tap substrate 0.9 [expr {$tail_row - 0.25}]
     run1 2.2 $pad_sae $sense_track 0.29
     via1 2.2 $sense_track
     bar2 0 $column_width $sense_track

@@ -41,6 +41,7 @@ xmnc n2 c vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn
 * clock buffer
 xck1 clk clkb1 vdd vss rd_inv wn=0.84 wp=1.68
 xck2 clkb1 ck vdd vss rd_inv wn=2 wp=4
+* estimate: clock spine in the decoder, not drawn
 cckw ck vss 20f
 
 * latch clock, opens the input latches only after wordlines and drivers are off
@@ -51,6 +52,7 @@ xld4 ld3 ld4 vdd vss rd_inv wn=0.42 wp=0.84
 xld5 ld4 ckd_b vdd vss rd_inv wn=0.42 wp=0.84
 xlclk clkb1 ckd_b lclk vdd vss rd_nand2 wn=2 wp=2
 xlclkb lclk lclkb vdd vss rd_inv wn=1.5 wp=3
+* estimates: latch clock spines along the input latches, not drawn
 clclkw lclk vss 20f
 clclkbw lclkb vss 20f
 
@@ -68,30 +70,40 @@ xwr2 wracc_b wracc vdd vss rd_inv
 * sense enable: chain delay from the clock, reads only, ends at the falling edge
 xchain ck ckd2 vdd vss delay_chain
 xsae1 ckd2 ck rdacc sae_b vdd vss rd_nand3 wn=1.5 wp=1.5
-xsae2 sae_b sae vdd vss rd_inv wn=4 wp=8
-csaew sae vss 20f
+xsae2 sae_b sae vdd vss rd_inv wn=3 wp=6
+* estimate: 5 fF for the undrawn run from the decoder to the first column; the run across
+* the array is drawn in the columns and comes with their extraction
+csaew sae vss 5f
 
 * bitline pass cut at sense and in sleep
 xcut sae_b sleep_b cut vdd vss rd_nand2 wn=3 wp=3
-ccutw cut vss 20f
+* estimate: 5 fF for the undrawn run from the decoder to the first column; the run across
+* the array is drawn in the columns and comes with their extraction
+ccutw cut vss 5f
 
-* wordline enable, ends at sae for reads
-xwle1 ck acc sae_b wlen_b vdd vss rd_nand3 wn=1.5 wp=1.5
+* wordline enable, ends at sae for reads; a write's wordline waits for its driver (wen_b
+* low), so the cell does not discharge the bitline that stays high before the driver acts
+xwgo rdacc_b wen_b wgo vdd vss rd_nand2
+xwle1 ck wgo sae_b wlen_b vdd vss rd_nand3 wn=1.5 wp=1.5
 xwle2 wlen_b wlen vdd vss rd_inv wn=2 wp=4
 
 * write enable, high phase of a write once the precharge is off; pre_b low forces it off
 xwen1 ck wracc pre_b wen_x vdd vss rd_nand3 wn=1.5 wp=1.5
 xwen2 wen_x wen vdd vss rd_inv wn=1 wp=2
 xwen3 wen wen_b vdd vss rd_inv wn=3 wp=6
-cwenw wen_b vss 20f
+* estimate: 5 fF for the undrawn run from the decoder to the first column; the run across
+* the array is drawn in the columns and comes with their extraction
+cwenw wen_b vss 5f
 
 * precharge, on while the latches are open and through the whole wake state, never in sleep;
 * in wake no access is accepted, so the bitlines recharge from E0 instead of its falling edge
 xiso iso iso_b vdd vss rd_inv
 xpor lclk iso_b pre_on vdd vss rd_nand2 wn=1.5 wp=1.5
 * last stage on vdda, so that the precharge pfets are off in sleep with vdd below vdda
-xpre pre_on sleep_b pre_b vdda vss rd_nand2 wn=3 wp=3
-cprew pre_b vss 20f
+xpre pre_on sleep_b pre_b vdda vss rd_nand2 wn=2 wp=2
+* estimate: 5 fF for the undrawn run from the decoder to the first column; the run across
+* the array is drawn in the columns and comes with their extraction
+cprew pre_b vss 5f
 
 * predecode and wordline drivers
 xpdlo a0 a0b a1 a1b plo0 plo1 plo2 plo3 vdd vss predecoder

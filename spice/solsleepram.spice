@@ -63,23 +63,24 @@ xrow clk a0 a0b a1 a1b a2 a2b a3 a3b en_l we_l we_lb rdy_l sleep iso
 + lclk lclkb pre_b wen_b sae cut sleep_b
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda vdd vss row_decoder
 
-* estimated wordline wire loads
-cwl0 wl0 vss 12f
-cwl1 wl1 vss 12f
-cwl2 wl2 vss 12f
-cwl3 wl3 vss 12f
-cwl4 wl4 vss 12f
-cwl5 wl5 vss 12f
-cwl6 wl6 vss 12f
-cwl7 wl7 vss 12f
-cwl8 wl8 vss 12f
-cwl9 wl9 vss 12f
-cwl10 wl10 vss 12f
-cwl11 wl11 vss 12f
-cwl12 wl12 vss 12f
-cwl13 wl13 vss 12f
-cwl14 wl14 vss 12f
-cwl15 wl15 vss 12f
+* estimates: 2 fF for the undrawn stub from each wordline driver to the first column; the
+* wordline across the array is drawn in the columns and comes with their extraction
+cwl0 wl0 vss 2f
+cwl1 wl1 vss 2f
+cwl2 wl2 vss 2f
+cwl3 wl3 vss 2f
+cwl4 wl4 vss 2f
+cwl5 wl5 vss 2f
+cwl6 wl6 vss 2f
+cwl7 wl7 vss 2f
+cwl8 wl8 vss 2f
+cwl9 wl9 vss 2f
+cwl10 wl10 vss 2f
+cwl11 wl11 vss 2f
+cwl12 wl12 vss 2f
+cwl13 wl13 vss 2f
+cwl14 wl14 vss 2f
+cwl15 wl15 vss 2f
 
 * array
 xcol0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
