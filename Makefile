@@ -1,4 +1,6 @@
 PDK_ROOT ?= /opt/pdk
+# the kit's magicrc finds its technology through the environment, not a make variable
+export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
