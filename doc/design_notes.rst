@@ -1,9 +1,11 @@
 Design notes
 ============
 
-Failures met while bringing up the first cut, each with its cause and fix, and the record
-of every limit that needed more than one attempt. A figure names the run that made it: a
-``signoff sim`` of one bench at one corner while designing, or one of these whole runs:
+Failures met while bringing up the macro and its drawn column, each with its cause and
+fix, and the record of every limit that needed more than one attempt. A figure names the
+run that made it: a ``signoff sim`` of one bench at one corner while designing, a hand run
+(a copy of a bench's deck, edited as the text says, run in ngspice alone), or one of these
+whole runs:
 
 .. list-table::
    :header-rows: 1
@@ -19,7 +21,10 @@ of every limit that needed more than one attempt. A figure names the run that ma
    * - CI run 3
      - ``.ci/run`` of commit 1311802, after them
    * - final CI run
-     - ``.ci/run`` of commit 11cd41e, whose figures the README gives
+     - ``.ci/run`` of commit 11cd41e, the first cut's last run, on the schematic column
+   * - column CI run
+     - ``.ci/run`` on a clean clone of commit 55ed688, with the drawn column extracted,
+       whose figures the README gives
 
 Clamp window
 ------------
@@ -179,6 +184,281 @@ Start-up wait
 
 Time-step tolerance
    ngspice lowers the transient's ``trtol`` from 7 to 1 whenever XSPICE devices are in the
-   circuit, which the sequencer's bridges are. The benches set ``xtrtol=7``, the analog
-   default that the leaf cells were sized with. No run compared the macro's figures at the
-   two tolerances, so the effect of this setting is not known.
+   circuit, which the sequencer's bridges are. The first cut set ``xtrtol=7``, and a
+   comparison of the ``read`` bench at ss, 0 C (schematic column, ``signoff sim``) showed
+   that its figure moved with the tolerance and the step limit together:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - ``xtrtol``, step limit
+        - read access
+      * - 7, 2 ns
+        - 1.8975 ns
+      * - 7, 50 ps
+        - 1.8155 ns
+      * - 7, 12.5 ps
+        - 1.8010 ns
+      * - 1, 2 ns
+        - 1.8063 ns
+      * - 1, 200 ps
+        - 1.8086 ns
+      * - 1, 50 ps
+        - 1.8066 ns
+
+   With ``xtrtol=1`` the figure stands within 0.3% of the finest run at a 2 ns step limit,
+   so every bench now sets ``xtrtol=1`` and keeps its 2 ns limit. Halving the limit to 1 ns
+   on the extracted column (``signoff sim`` of the circuits of commit acfb560) moved no
+   figure by 1%:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench and figure
+        - 2 ns limit
+        - 1 ns limit
+        - Change
+      * - ``read``, ss, 0 C, read access
+        - 1.7812 ns
+        - 1.7913 ns
+        - 0.56%
+      * - ``macro``, ss, 0 C, wake
+        - 16.56 ns
+        - 16.56 ns
+        - 0
+      * - ``macro``, ss, 0 C, wake recovery
+        - 2.082 ns
+        - 2.082 ns
+        - 0
+      * - ``macro``, ss, 0 C, peak ``vdda`` current on wake
+        - 1.98255 mA
+        - 1.98255 mA
+        - 0
+      * - ``power``, tt, total
+        - 1.1488 mW
+        - 1.1488 mW
+        - 0
+
+   The tolerance itself still matters. The ``macro`` bench at ss, 0 C with the repaired
+   write wordline (``signoff sim``) read a wake recovery of 2.178 ns and an in-rush of
+   1.722 mA at ``xtrtol=7`` against 2.082 ns and 1.983 mA at ``xtrtol=1``, with 11.5
+   against 17.9 CPU-minutes. Halving the step at ``xtrtol=7`` changed nothing, because
+   the tolerance, not the limit, sets the step there. The benches keep ``xtrtol=1``.
+
+Review repairs
+--------------
+
+Each finding of the first cut's review (``doc/design_review.rst``, F1 to F8) was fixed at
+its cause. Figures are from ``signoff sim`` runs of one bench at one corner unless a run
+of the table above is named.
+
+Hold at the pins (F1)
+   The input latches closed about two gate delays after ``clk``, so inputs launched at
+   the clock edge passed into the access. The ``hold`` bench, which launches every input
+   at the clock's 50% point, read 40 wrong bits at ff before the fix. Each latch now has
+   a two-inverter input delay of long-channel devices (L = 0.5 um) ahead of its input
+   gate, so the next input arrives after the gate has closed, and ``lclk`` and ``lclkb``
+   carry 20 fF spine estimates. The ``hold`` row reads 0 wrong bits at ss and ff.
+
+Header and precharge drivers on ``vdda`` (F2)
+   The last stage of the header's gate driver and of the precharge driver now run from
+   ``vdda``, so their pfets are off in sleep with ``vdd`` below ``vdda``. The sleep ratio
+   at ff with ``vdd`` at 1.88 V read 3.90% against 22.4% in the review, and 4.27% in the
+   column CI run.
+
+Write driver after the precharge (F7)
+   The write enable is a NAND3 of the clock, the latched write access and ``pre_b``, so
+   the driver turns on only once the precharge is off, and ``pre_b``, ``wen_b`` and
+   ``cut`` carry spine estimates (see the estimates below).
+
+Sense path in sleep (F8)
+   The sleep hold held ``sl`` at 0 while the cut pass pfet connected it to a floating
+   bitline near the supply. Two long, weak pfets from ``vdd`` now hold both latch nodes
+   high in sleep, at the precharge level, so no rail lies across a pass device. The
+   ``sleep`` bench simulates a replica column on a supply of its own and prints its
+   ``vdd`` current as the sense path's share.
+
+Bitline residual at the start of sleep
+   The stacked node of the first write driver kept the last write's charge through sleep,
+   and the bitlines drifted with it (8.15% at tt, final CI run of the first cut). The
+   driver is now two NOR2 gates of ``wen_b`` and the data, each driving the gate of the
+   bitline's pull-down nfet, so no stacked node touches a bitline. The residual read
+   0.087% at tt and 1.59% at ss before the power repairs below, and 1.31% at tt and
+   1.43% at ss, its worst corner, in the column CI run.
+
+Sense enable against the offset (F3, ``sense_offset``)
+   The ``sense_offset`` bench runs one column with the row decoder's real sense-enable
+   chain; the other 15 columns are stand-ins of their gates on the shared controls, their
+   wire from the column's capacitance extraction, and their cells on word 0. A trial
+   cycle with both wordline groups off finds the amplifier's input offset by bisecting a
+   bench current sink on one bitline, and the same sample then writes and reads 0 and 1.
+   The row takes the smaller split at ``sae`` 50% less the offset. Its limit of 50 mV
+   covers what the bench does not hold: the decoder stubs are estimates, and a 50% error
+   in them moves ``sae`` by about 10 ps, or 9 mV of split at ss, 0 C, where the split grows
+   by 0.9 mV/ps; the time step's error is under 1%, about 6 mV; and 30 samples reach about
+   two standard deviations of a spread of about 20 mV, where 16 columns in many macros need
+   one more.
+
+   The first cut's eight-inverter chain fired at a split of 1.63 V (ss, 0 C, in the
+   review). A two-stage chain with L = 0.5 um pull-down nfets read margins of 138.7 mV
+   (ss, 0 C), 210.6 mV (ss, 85 C), 220.5 mV (sf, 0 C), 301 mV (sf, 85 C), 130.6 mV (fs,
+   0 C), 231 mV (ff, 85 C) and 190 mV (tt) in sample 1, and 82.7 to 127 mV in samples 2
+   to 7 at ss, 0 C; with L = 0.3 um it read 43.6 mV at ss, 0 C and was dropped.
+
+   These runs modelled the other columns' wordline wire as 12 fF, while the macro's
+   extracted wordline carries 1.39 fF a column. With the bench's wordline made equal to
+   the macro's (22.9 fF), sample 2 at ss, 0 C fell to a margin of 1.1 mV, and 30 of the 60
+   runs at ss missed 50 mV: the 2 um wordline pfet brought the wordline up only just before
+   ``sae``. Attempts on that sample (hand runs of the bench):
+
+   1. Longer chain pull-down, L = 0.6, 0.7, 0.8 and 0.9 um: 8.5, 19.8, 34.3 and 52.2 mV;
+      ``sae`` moved by only 63 ps in all.
+   2. Two chains in series: 463.8 mV, a 0.47 V split, so read energy and 0.18 ns of access
+      spent for nothing.
+   3. A faster wordline. A 4 um wordline pfet gave 144.3 mV at the same ``sae`` time, and
+      the whole row then read at least 144.3 mV at ss and 255.2 mV at sf (``signoff sim``),
+      but ``power`` rose from 0.993 to 1.022 mW, because the faster wordline gives every
+      read at tt a larger split than it needs. 3 um gave 72.5 mV and 1.007 mW; 4 um with a
+      shorter chain (L = 0.3 um) 62.2 mV and 1.014 mW.
+   4. The 2 um wordline pfet and a still longer chain pull-down, which slows ``sae`` most
+      where the nfets are slow: L = 1.0, 1.2 and 1.4 um gave 74.3, 140.1 and 219.1 mV, and
+      ``power`` read 1.005 mW at L = 1.0 um and 1.010 mW at L = 1.2 um. L = 1.0 um was
+      taken, with the power trims of attempt 5 below.
+
+   The attempts were tried on that one sample and the power runs at tt. In the column CI
+   run the row read no wrong read and a smallest margin of 90.8 mV, in that sample, and
+   read access at ss, 0 C was 1.80 ns.
+
+Write trip (``write_margin``)
+   One selected cell storing 1, ``blb`` at ``vdda``, ``bl`` swept down: the trip level is
+   the ``bl`` voltage at which the cell flips, 548.6 mV to 798.6 mV over 30 samples at
+   sf, 0 and 85 C (column CI run). Its limit of 300 mV, a sixth of the supply, keeps the flip inside the
+   fast part of the bitline's fall: below it the cell would depend on the tail of the
+   discharge, where the pull-down's current collapses, and on the tens of millivolts that
+   ground drop and wordline coupling leave on ``bl``.
+
+Spine and wordline estimates
+   The first cut carried 20 fF on ``pre_b``, ``wen_b``, ``sae`` and ``cut`` and 12 fF on
+   every wordline for the wire across the array. That wire is now drawn in the tiled
+   columns and comes with their extraction (1.24, 1.84, 1.97, 1.44 and 1.39 fF a column),
+   so the estimates were double counts. They are now 5 fF and 2 fF for the undrawn stubs
+   from the decoder to the first column. The clock and latch-clock spines in the undrawn
+   decoder keep their 20 fF.
+
+Power on the extracted column
+   With the extracted column the ``power`` bench read 1.149 mW at tt against 1 mW
+   (0.837 mW with the schematic column, whose wire was no longer estimated). A run with
+   each block on a supply of its own (hand run of the bench) put 110 uW in the header,
+   and its waveforms showed the cause: on a write the wordline rose about 0.4 ns before
+   the driver, so the cell read the bitline that should stay high down to 0 V, and once
+   the cell flipped it pulled that bitline back up through its own pull-up from ``vvdd``.
+   Attempts, ``signoff sim`` at tt unless named:
+
+   1. A write's wordline waits for the driver: the wordline enable takes a NAND2 of the
+      read access and the write enable's first stage. 1.036 mW; the header's share fell
+      from 110 uW to 29 uW.
+   2. Cutting the sense amplifier's pass devices before ``sae`` (``sae`` taken from
+      ``cut``): 1.033 mW, but read access at ss, 0 C rose from 1.77 ns to 2.37 ns,
+      because the isolated latch regenerates slowly; with three inverters instead:
+      1.033 mW and 2.30 ns; a faster ``cut`` alone: 1.046 mW. All three were dropped.
+   3. The double-counted estimates dropped (above): 1.015 mW.
+   4. Precharge pfets 0.6 um instead of 1 um and the sense tail 1 um instead of 2 um:
+      hand runs with the extracted netlist edited read 1.0070 mW and 0.9933 mW, and a
+      further trim of the sense output inverters, the write driver's enable pfets and the
+      output latch's ``sae`` nfets read 1.0286 mW and was dropped. Drawn and extracted,
+      the two changes read 0.9928 mW, and read access at ss, 0 C 1.744 ns.
+
+   5. The sense-offset repair (above) then cost 12 uW, and four trims in the undrawn
+      periphery won it back: a write's wordline waits for ``wen_b`` instead of the first
+      stage of the write enable, the precharge driver's last stage is 2 um instead of 3 um
+      now that ``pre_b`` is lighter, the ``sae`` inverter is 3/6 um instead of 4/8 um for
+      the lighter tails, and the input-delay pfets of the latches are 0.42 um instead of
+      0.84 um. 0.9894 mW. The ``hold`` row at ff still read no wrong bit.
+
+   The column CI run read 0.989 mW, 0.630 mW of it from ``vdd`` and 0.360 mW from ``vdda``.
+
+Run time of the macro bench
+   With the extracted column the ``macro`` bench at ss, 0 C takes 17.9 CPU-minutes
+   (``signoff sim``, one thread), against the architecture's budget of 8 for the longest
+   run. The schematic column took at most 6.2 minutes in the first cut's final CI run, at
+   ``xtrtol=7``. ``xtrtol=7`` would bring the extracted run to 11.5 minutes but moves
+   the in-rush by 13% (above), so the budget is missed. The column CI run ran the bench
+   eleven times and took 272 CPU-minutes in all against CI's budget of 100 (64 minutes on 8
+   cores); both misses are on the pending list.
+
+CI in an empty environment
+   The first ``.ci/run`` of the drawn column, with nothing in the environment but
+   ``PATH``, stopped at ``make layout``: the kit's ``sky130A.magicrc`` takes the kit's
+   path from the environment variable ``PDK_ROOT`` and otherwise looks under ``HOME``,
+   which CI leaves empty, so Magic found no technology file. The Makefile now exports
+   ``PDK_ROOT`` (default ``/opt/pdk``) to every tool that it runs.
+
+Crossings
+---------
+
+``make crossings`` ran once, outside CI, on commit 39aff02, every block's shortest bench
+without mismatch at four corners beside the specification's: ss at 1.98 V, 0 C
+(``ss_hv_cold``), ff at 1.62 V, 85 C (``ff_lv_hot``), ss at 1.62 V, 0 C with low resistance
+and capacitance (``ss_low_rc``), and ff at 1.98 V, 85 C with high (``ff_high_rc``). The
+resistance and capacitance corners move only the kit's resistor and capacitor models,
+which the macro does not use; the extracted wire is the same at every corner, so
+``ss_low_rc`` repeats ss and ``ff_high_rc`` repeats ff. The ``read`` bench ran at 0 and
+85 C at each corner, the ``sleep`` bench also with ``vdd`` at 1.88 V, which is 0.1 V below
+``vdda`` only at the 1.98 V corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure (limit)
+     - ss_hv_cold
+     - ff_lv_hot
+     - ss_low_rc
+     - ff_high_rc
+   * - ``read_snm``, SNM (at least 90 mV)
+     - 508.2 mV
+     - 370.6 mV
+     - 437.2 mV
+     - 408.2 mV
+   * - ``hold_snm``, SNM at the settled rail (at least 80 mV)
+     - 534.3 mV at 1.325 V
+     - 393.5 mV at 0.953 V
+     - 428.3 mV at 1.020 V
+     - 519.6 mV at 1.267 V
+   * - ``write_margin``, trip (at least 300 mV)
+     - 666.6 mV
+     - 568.7 mV
+     - 476.6 mV
+     - 755.7 mV
+   * - ``sense_offset``, margin (at least 50 mV), wrong reads
+     - 317.0 mV, 0
+     - 337.6 mV, 0
+     - 195.3 mV, 0
+     - 407.7 mV, 0
+   * - ``hold``, wrong bits (0)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``read``, access at 0 and 85 C (at most 3.5 ns)
+     - 1.177, 1.236 ns
+     - 1.243, 1.239 ns
+     - 1.802, 1.764 ns
+     - 0.865, 0.912 ns
+   * - ``sleep``, ratio (at most 40%)
+     - 30.8%
+     - 5.63%
+     - 41.8% (missed)
+     - 5.07%
+   * - ``sleep`` with ``vdd`` at 1.88 V, ratio (at most 40%)
+     - 26.9%
+     - 1.19%
+     - 45.0% (missed)
+     - 4.27%
+
+The one miss is the sleep ratio at ss, 1.62 V, 0 C: 1.10 nA in sleep against 2.64 nA in
+hold, where the clamp drops only 0.60 V and the cold cells' leakage hardly falls with the
+rail. The ratio is specified at ff, 85 C, where the same currents are 50 to 500 times
+larger. Lowering the rail further with a longer clamp would cut into the hold SNM at this
+corner and slow the start-up rail, so the case is listed in ``signoff/pending`` rather
+than mended. The ``hold_snm`` bench was run again after its generator took the 0.6 um
+precharge pfets, with the same figures.

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by working concrete cases through it by hand, and
 a second reading of the plan and the specification added five cases (R1 to R5). No
-simulation was run in either review. The table keeps each finding, the fix taken into the
-first cut, and the bench or test that now covers it. Bench names refer to
+simulation was run in either review. The first cut was then reviewed against the
+specification with short simulations at single corners, which found F1 to F8. The table
+keeps each finding, the fix taken, and the bench or test that now covers it. Bench names refer to
 ``signoff/solsleepram.toml``; the figures of the runs are in the README and in
 :doc:`design_notes`.
 
@@ -81,9 +82,10 @@ first cut, and the bench or test that now covers it. Bench names refer to
    * - D8
      - A checkerboard depends on address bit 0 alone, so a stuck address bit passes.
      - medium
-     - The ``macro`` bench writes one-hot words first (see R3). A decoder-alias fault is not
-       planted yet and is on the pending list.
-     - ``function``; the fault is pending
+     - The ``macro`` bench writes one-hot words first (see R3). A decoder alias (word 5's
+       driver on word 4's predecode line) is planted as a fault.
+     - ``function``; the fault ``tests/faults/decoder_alias.patch``, which ``function_tt``
+       catches
    * - D9
      - The start-up run closed the header before it wrote, so a dead clamp passed.
      - medium
@@ -95,22 +97,25 @@ first cut, and the bench or test that now covers it. Bench names refer to
      - The CI estimate of 180 CPU-minutes does not fit, and a fault aimed at ``retention``
        would add 75 CPU-minutes.
      - high
-     - CI is budgeted at 100 CPU-minutes, and faults are to be aimed at short benches. The
-       CI run without faults took 58 CPU-minutes (README).
+     - CI is budgeted at 100 CPU-minutes, and faults are aimed at short benches where they
+       can be. The first cut's CI run took 58 CPU-minutes; the run with the extracted
+       column is in the README.
      - CI's own time
    * - D11
      - 200 idle clock cycles in sleep took most of the longest run's time.
      - medium
      - The clock stops low in sleep and restarts two cycles before the wake request. The
-       longest macro run took 6.2 minutes on one thread in the CI run.
+       longest macro run took 6.2 minutes on the schematic column; on the extracted column
+       it takes about 18 CPU-minutes, over the budget of 8 (design notes).
      - ``macro`` run time, recorded in the README
    * - R1
      - Sleep current and wake are measured with the bitlines still charged from the last
        precharge, so the ratio can pass while the settled current fails.
      - high
      - The ``macro`` bench pulls ``vvdd`` and all 32 bitlines to their operating-point
-       levels, and the bitlines' residual is a row of its own, which is still missed at tt
-       and on the pending list. The ``sleep`` bench takes
+       levels, and the bitlines' residual is a row of its own. It was missed at tt until
+       the write driver became two NOR2 gates (design notes, Review repairs). The
+       ``sleep`` bench takes
        its sleep current in a transient from its own DC operating point, where every
        bitline is settled.
      - ``macro`` (``settled_start``, ``settled_bitlines``), ``sleep``
@@ -118,10 +123,10 @@ first cut, and the bench or test that now covers it. Bench names refer to
      - No mismatch run covers the sense amplifier's offset against the bitline split at
        ``sae``, so an early ``sae`` at sf could misread in about 18% of macros.
      - high
-     - Not built yet: a fixed-seed mismatch bench of one column with its real ``sae``
-       chain at ss and sf, 0 and 85 C, reading both polarities, whose split at ``sae`` must
-       exceed the amplifier's offset with margin.
-     - pending (``sense_offset``)
+     - The ``sense_offset`` bench: one column with the row decoder's real ``sae`` chain,
+       30 fixed-seed samples at ss and sf, 0 and 85 C, reading both polarities; the split
+       at ``sae`` less the amplifier's offset in the same sample must be at least 50 mV.
+     - ``sense_offset`` (``sense_read``, ``sense_margin``)
    * - R3
      - Words with k in every nibble cannot tell bit 4 from bit 8, so swapped or shorted
        data nets four columns apart pass.
@@ -145,3 +150,60 @@ first cut, and the bench or test that now covers it. Bench names refer to
      - The port table requires two rising edges with ``sleep_req`` high before the clock
        stops. The bench counts them.
      - ``macro`` (``sleep_entry_edges``)
+   * - F1
+     - The input latches close about two gate delays after ``clk``; inputs launched 0.1 ns
+       after the clock's 50% point gave 16 wrong bits at ff, and the port table claimed a
+       hold time that the circuit did not have.
+     - high
+     - A two-inverter input delay of long-channel devices in each latch, so the next input
+       arrives after the input gate has closed, with 20 fF spine estimates on ``lclk`` and
+       ``lclkb``. The port table states setup and hold.
+     - ``hold`` bench at ss and ff (``hold``: wrong bits with every input launched at the
+       clock's 50% point)
+   * - F2
+     - The header and precharge gate drivers ran on ``vdd`` while their pfets' sources are
+       on ``vdda``: with ``vdd`` 0.1 V low at ff the sleep ratio rose to 22.4%.
+     - medium
+     - The last stage of both drivers runs on ``vdda``. The README states that ``vdd`` may
+       be 0.1 V below ``vdda``.
+     - ``sleep`` at ff with ``vdd`` at 1.88 V (``sleep_ratio_low_vdd``)
+   * - F3
+     - ``sae`` fired after the bitline had fully discharged (1.63 V split at ss, 0 C).
+     - medium
+     - A two-stage chain timed against the ``sense_offset`` bench on the extracted column,
+       with its first pull-down lengthened to L = 1 um once the bench's wordline load
+       matched the macro's (design notes).
+     - ``sense_offset`` (``sense_margin``), ``read`` and ``power``
+   * - F4
+     - Timing figures moved by 6% with the time step.
+     - medium
+     - Every bench sets ``xtrtol=1`` with a 2 ns step limit; halving the limit moved read
+       access by 0.56% and the wake and power figures by nothing (design notes).
+     - recorded comparison for ``read``, ``macro`` and ``power``
+   * - F5
+     - ``make`` failed whenever a row missed.
+     - medium
+     - ``make`` prints the macro bench's table with misses marked and fails only when the
+       bench gives no figure. ``.ci/run`` runs ``make`` before ``make test``.
+     - ``.ci/run`` on a clean clone
+   * - F6
+     - The README's in-rush was one corner's figure, not the largest.
+     - low
+     - The README states the largest peak ``vdda`` current on wake over every corner and
+       temperature that the ``macro`` bench runs, with its corner.
+     - ``macro`` at every corner (CI run)
+   * - F7
+     - The write enable rose 0.1 ns before the precharge was off, so the precharge fought
+       every driver.
+     - low
+     - The write enable takes ``pre_b`` into its first gate, and a write's wordline waits
+       for the driver in turn. The spine nets carry estimates for their undrawn stubs; the
+       run across the array is in the columns' extraction.
+     - ``power`` and ``function``
+   * - F8
+     - In sleep the hold device kept ``sl`` at 0 against a floating bitline through the cut
+       pass pfet, 22.8 nA of the 82.9 nA sleep current.
+     - low
+     - Two long, weak pfets hold both latch nodes high in sleep, at the precharge level.
+       The ``sleep`` bench prints the sense path's ``vdd`` current from a replica column.
+     - ``sleep`` at ff

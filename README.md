@@ -7,8 +7,11 @@ rail `vvdd`, and a diode-connected pfet clamp from the array supply `vdda` holds
 current. A synchronous sequencer owns the mode changes. A read that the host holds through
 sleep returns its data 16 ns after the wake request at typical.
 
-This is the first cut: every block is a transistor schematic (nfet_01v8 and pfet_01v8
-only) and the sequencer is SystemVerilog co-simulated in ngspice. Nothing is drawn yet.
+The core is one drawn column (16 bitcells, precharge-equalizer, write driver, sense
+amplifier and output latch), tiled 16 times. The column's layout is extracted for
+capacitance and simulated in the macro benches. The row decoder, input latches, header and
+sequencer are still schematics (nfet_01v8 and pfet_01v8 only), and the sequencer is
+SystemVerilog co-simulated in ngspice.
 
 ```
  addr[3:0] en we ─► input latches ─► predecode ─► 16 x (NAND3 + WL driver) ─► wl[15:0]
@@ -24,77 +27,102 @@ only) and the sequencer is SystemVerilog co-simulated in ngspice. Nothing is dra
 
 ## Results
 
-All figures come from one run of `.ci/run` on a clean clone of commit 11cd41e (the CI run),
-which ran every bench at the corners of the specification on the schematic netlists. The
-macro benches run the whole macro as transistors with the sequencer co-simulated. Nothing is
-extracted yet, so no figure is from a layout, and `read_access` is specified on the
-extracted column.
+All figures come from one run of `.ci/run` on a clean clone of commit 55ed688 (the CI run),
+which ran every bench at the corners of the specification. The macro benches (`read`,
+`macro`, `power`, `hold`, `sleep`, `startup`) run the whole macro as transistors with the
+extracted column and the sequencer co-simulated; the one-cell benches run the bitcell's
+schematic, and `sense_offset` runs one extracted column with the decoder's schematic.
 
-| row | limit | figure | worst corner | netlist | run |
-|---|---|---|---|---|---|
-| function_tt (wrong bits read back) | 0 | 0 | tt | schematic | CI run |
-| function, every corner | 0 | 0 | all five | schematic | CI run |
-| retention, 1 us of sleep from the settled rail | 0 | 0 | all five | schematic | CI run |
-| wake, request to first correct read | at most 20 ns | 16.69 ns | ss, 0 C | schematic | CI run |
-| read_access, clock to `dout` | at most 3.5 ns (stretch 2.5) | 1.92 ns | ss, 0 C | schematic | CI run |
-| read_snm, 30 mismatch samples at each corner | at least 90 mV | 305.6 mV | sf, sample 18 | schematic | CI run |
-| hold_snm at the settled rail, 30 mismatch samples | at least 80 mV | 402.9 mV | ss, sample 20 | schematic | CI run |
-| sleep_ratio, `vdda` in sleep over ungated hold | at most 40% (stretch 25%) | 8.42% | ff, 85 C | schematic | CI run |
-| power, 200 MHz alternating reads and writes | at most 1 mW | 0.849 mW | tt | schematic | CI run |
-| startup_rail, rail after the supply ramp | at most 5% | 3.29% | ss | schematic | CI run |
-| startup, wrong bits after the ramp | 0 | 0 | all five | schematic | CI run |
-| model_agreement | at most 10% | not built | | | pending |
-| sequencer bench, reset test and flow (nine rows) | | not built | | | pending |
-
-The project adds rows of its own for cases that a review of the plan raised:
-
-| row | limit | figure | worst corner | run |
+| row | limit | figure | worst corner | netlist |
 |---|---|---|---|---|
-| sleep_entry_edges, clock edges needed to reach sleep | exactly 2 | 2 | all five | CI run |
-| settled_start, rail residual at the start of sleep | at most 5% | 0.15% | ss | CI run |
-| settled_bitlines, bitline residual at the start of sleep | at most 5% | 8.15% (missed, pending) | tt | CI run |
-| wake_recovery, rail and bitlines back after the edge that closes the header | at most 3.3 ns | 1.96 ns | ss, 85 C | CI run |
+| function_tt (wrong bits read back) | 0 | 0 | tt | extracted column |
+| function, every corner | 0 | 0 | all five, and ss at 85 C | extracted column |
+| retention, 1 us of sleep from the settled rail | 0 | 0 | all five | extracted column |
+| wake, request to first correct read | at most 20 ns | 16.60 ns | ss, 0 C | extracted column |
+| read_access, clock to `dout` | at most 3.5 ns (stretch 2.5) | 1.80 ns | ss, 0 C | extracted column |
+| read_snm, 30 mismatch samples at each corner | at least 90 mV | 305.6 mV | sf, sample 18 | schematic bitcell |
+| hold_snm at the settled rail, 30 mismatch samples | at least 80 mV | 392.0 mV | ss, sample 5 | schematic bitcell |
+| sleep_ratio, `vdda` in sleep over ungated hold | at most 40% (stretch 25%) | 5.07% | ff, 85 C | extracted column |
+| power, 200 MHz alternating reads and writes | at most 1 mW | 0.989 mW | tt | extracted column |
+| startup_rail, rail after the supply ramp | at most 5% | 3.94% | ss | extracted column |
+| startup, wrong bits after the ramp | 0 | 0 | all five | extracted column |
+| model_agreement | at most 10% | not built (pending) | | |
+| sequencer bench, reset test and flow (nine rows) | | not built (pending) | | |
+
+The project adds rows of its own for cases that the reviews raised:
+
+| row | limit | figure | worst corner | netlist |
+|---|---|---|---|---|
+| sleep_entry_edges, clock edges needed to reach sleep | exactly 2 | 2 | all five | extracted column |
+| settled_start, rail residual at the start of sleep | at most 5% | 0.52% | sf | extracted column |
+| settled_bitlines, bitline residual at the start of sleep | at most 5% | 1.43% | ss | extracted column |
+| wake_recovery, rail and bitlines back after the edge that closes the header | at most 3.3 ns | 2.45 ns | ss, 0 C | extracted column |
+| sleep_ratio_low_vdd, sleep ratio with `vdd` 0.1 V below `vdda` | at most 40% | 4.27% | ff, 85 C, `vdd` 1.88 V | extracted column |
+| hold, wrong bits with every input changing at the clock's 50% point | 0 | 0 | ss and ff | extracted column |
+| sense_read, wrong reads of one column, 30 mismatch samples | 0 | 0 | ss and sf, 0 and 85 C | extracted column, schematic decoder |
+| sense_margin, split at `sae` less the amplifier's offset, 30 samples | at least 50 mV | 90.8 mV | ss, 0 C, sample 2 | extracted column, schematic decoder |
+| write_trip, `bl` level that flips a selected cell, 30 samples | at least 300 mV | 548.6 mV | sf, 85 C, sample 1 | schematic bitcell |
+| write_errors, cell not written with `bl` at ground | 0 | 0 | sf, 0 and 85 C | schematic bitcell |
+
+`signoff/column.toml` ends in `SIGNOFF PASS` in the same run: DRC clean in Magic and the
+KLayout deck, LVS matched, capacitance extracted, and the `sense_offset` bench on the
+extracted column without mismatch reads no wrong read and a margin of at least 195.3 mV
+(ss) at tt, ss and ff.
 
 Other figures of the same run, printed by the benches:
 
 | figure | value | corner |
 |---|---|---|
-| sleep rail `vvdd` | 1.267 V at 1.98 V, 1.211 V at 1.8 V, 1.019 V at 1.62 V | ff, tt, ss |
-| `vdda` current, sleep and ungated hold | 83 nA and 982 nA | ff, 85 C |
-| whole macro (`vdd` plus `vdda`), sleep and ungated hold | 6.11 uA and 8.55 uA | ff, 85 C |
-| floating bitlines in sleep (column 0) | 1.79 V and 1.96 V | ff, 85 C |
-| power split, `vdd` and `vdda` | 0.567 mW and 0.283 mW | tt |
-| peak `vdda` current on wake | 3.4 mA | ss, 0 C |
-| read access, rising and falling `dout` | 1.92 ns and 1.77 ns | ss, 0 C |
+| sleep rail `vvdd` | 1.267 V at 1.98 V, 1.211 V at 1.8 V, 1.020 V at 1.62 V | ff, tt, ss |
+| `vdda` current, sleep and ungated hold | 63 nA and 1241 nA | ff, 85 C |
+| whole macro (`vdd` plus `vdda`), sleep and ungated hold | 5.39 uA and 7.39 uA | ff, 85 C |
+| sense paths' share of the `vdd` current in sleep (16 columns) | 10.1% | ff, 85 C |
+| floating bitlines in sleep (column 0) | 1.975 V | ff, 85 C |
+| power split, `vdd` and `vdda` | 0.630 mW and 0.360 mW | tt |
+| peak `vdda` current on wake, largest over every corner at 0 C and 85 C (and tt at 27 C) | 1.82 mA | tt, 0 C |
+| read access, rising and falling `dout` | 1.80 ns and 1.70 ns | ss, 0 C |
 
-The CI run took 8 minutes 59 seconds of wall time on 8 cores and 58 CPU-minutes in all,
-against a budget of 100. The longest single run, the macro bench at sf, took 6.2 minutes of
-wall time on one thread while the other runs shared the machine, so its CPU time was at
-most that, against a budget of 8 minutes.
+The CI run took 64 minutes 23 seconds of wall time on 8 cores and 272 CPU-minutes in all,
+against a budget of 100, so the budget is missed and listed in `signoff/pending`. The macro
+bench on the extracted column takes about 18 CPU-minutes a run (17.9 at ss, 0 C alone),
+against a budget of 8 for the longest run, and CI runs it eleven times: three times in
+`make` (tt at 27, 0 and 85 C, in parallel), seven times in `signoff run`, and once more
+with the decoder-alias fault planted. `make` alone takes about 20 minutes.
+
+The in-rush figure is the largest of the CI run's macro runs (tt at 0, 27 and 85 C, ss at 0
+and 85 C, ff and fs at 85 C, sf at 0 C) and of `signoff sim` runs of the same commit for the
+three that CI does not make (ff and fs at 0 C, sf at 85 C), which read 1.66, 1.08 and
+0.94 mA.
 
 ## Ports
 
 | port | direction | function |
 |---|---|---|
 | `clk` | in | 200 MHz, 50% duty; the rising edge starts an access |
-| `en` | in | access enable, set up before the rising edge |
+| `en` | in | access enable |
 | `we` | in | 1 writes `din` to `addr`, 0 reads `addr` |
 | `addr[3:0]` | in | word address |
 | `din[15:0]` | in | write data |
 | `dout[15:0]` | out | read data, held until the next read; 0 while isolated |
-| `sleep_req` | in | synchronous sleep request, set up before the rising edge |
+| `sleep_req` | in | synchronous sleep request |
 | `rst_n` | in | sequencer reset, active low; the reset state is sleep |
 | `ready` | out | 1 when an access at the next rising edge is accepted |
 | `vdda` | supply | array supply: header, clamp, precharge, cell n-wells |
-| `vdd` | supply | periphery supply, at the same voltage as `vdda` (1.62 V to 1.98 V) |
+| `vdd` | supply | periphery supply, 1.62 V to 1.98 V, within 0.1 V of `vdda` either way |
 | `vss` | supply | ground |
 
+| input timing, all inputs but `clk` | value |
+|---|---|
+| setup before the rising edge | 4.5 ns, as every bench launches the inputs (no shorter setup was searched) |
+| hold after the rising edge | 0 ns: an input may change at the clock's 50% point |
+
 All inputs but `clk` pass transparent-low latches that close at the rising edge and open
-again only after every wordline and write driver is off. An access is accepted at a rising
-edge at which `ready` is high. The host may assert `en` with its address and data early and
-hold them until such an edge, so a read issued before sleep is accepted at the first edge
-after wake. Accesses at edges with `ready` low are ignored, because the latched `ready`
-gates the wordlines, the sense enable and the write enable.
+again only after every wordline and write driver is off. Each latch delays its input, so
+an input that changes at the rising edge arrives after the latch has closed. An access is
+accepted at a rising edge at which `ready` is high. The host may assert `en` with its
+address and data early and hold them until such an edge, so a read issued before sleep is
+accepted at the first edge after wake. Accesses at edges with `ready` low are ignored,
+because the latched `ready` gates the wordlines, the sense enable and the write enable.
 
 To enter sleep the host raises `sleep_req` and must give at least two further rising
 edges of `clk` with `sleep_req` high before it stops the clock. The first edge enters the
@@ -110,20 +138,38 @@ edge after that is accepted.
 | sleep | open | released, cut | 1 | 0 |
 | wake | closed | with the clock | 1 | 0 |
 
+## Layout
+
+![column layout](doc/column_layout.png)
+
+`layout/column.tcl` draws the column in Magic from the kit's device generators: 16
+bitcells mirrored in pairs with their n-well tied to `vdda` through a tap column, the
+precharge-equalizer above the array, and the write driver, sense amplifier (its latch pair
+as a common-centroid cross-quad) and output latch below it. The column is 4.4 um wide and
+covers 423.05 um². Its ports are labelled on metal2 (`vdd`, the controls, `d`, `db`,
+`dout`) and metal1 (`vss`, `vdda`, `vvdd`) in the top cell, and the wordlines and the
+shared controls run across its full width, so that columns abut. `signoff/column.toml`
+holds its DRC (Magic and the KLayout deck), LVS against `build/cells/column.spice`, the
+capacitance extraction, and the `sense_offset` bench on the extracted column at tt, ss and
+ff.
+
 ## Building and testing
 
-    make          # netlists the leaf schematics, compiles the sequencer, runs the macro bench at tt
+    make          # netlists the leaf schematics, draws the column, compiles the sequencer, runs the macro bench at tt
     make test     # pytest, then signoff run on every configuration in signoff/
+    make layout   # only the column's GDS, in build/layout/
+    make crossings  # the benches at the corners beside the specification's, once, outside CI
 
-The build needs xschem, Icarus Verilog, ngspice with its Icarus shim, Python 3 with numpy
-and pytest, and the SKY130 PDK under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs
-what is missing and runs `make test`.
+The build needs xschem, Magic, Netgen, KLayout, Icarus Verilog, ngspice with its Icarus
+shim, Python 3 with numpy and pytest, and the SKY130 PDK under `$PDK_ROOT` (default
+`/opt/pdk`). `.ci/run` installs what is missing, then runs `make` and `make test`.
 
 The sign-off is the `signoff` command, which the project needs and does not contain. It
 runs every bench of `signoff/solsleepram.toml` at the corners of the specification and
-holds each figure to its limit. Its last line is the verdict, and only `SIGNOFF PASS` is
-signed off. Items not met yet are listed with their reasons in `signoff/pending`, and
-`signoff run` then ends in `SIGNOFF OPEN`.
+holds each figure to its limit, and for the column it also runs DRC, LVS and extraction.
+Its last line is the verdict, and only `SIGNOFF PASS` is signed off. Items not met yet are
+listed with their reasons in `signoff/pending`, and `signoff run` then ends in
+`SIGNOFF OPEN`.
 
 ## Files
 
@@ -131,10 +177,12 @@ signed off. Items not met yet are listed with their reasons in `signoff/pending`
 |---|---|
 | `cells/*.sch` | leaf schematics: bitcell, precharge, write driver, sense amplifier, output latch, input latch, predecoder, wordline driver, delay chain, header |
 | `spice/` | column, row decoder and macro netlists above the leaves |
+| `layout/column.tcl` | the drawn column, in Magic Tcl |
 | `rtl/sleep_sequencer.sv` | sleep and wake sequencer |
-| `benches/` | ngspice benches, generated with their expected reads by `benches/make_benches.py` |
+| `benches/` | ngspice benches; the macro benches and `hold_snm` are generated with their expected reads by `benches/make_benches.py`, the others are written by hand |
 | `scripts/snm.py`, `scripts/macro_check.py` | butterfly SNM, and the macro bench's readback, wake and sleep-entry figures |
 | `scripts/op_check.py` | voids a bench run whose operating point came from ngspice's transient fallback |
-| `tests/` | pytest tests of the three scripts, with their inputs in `tests/cases/`, and a check that the committed benches are what their generator types out |
-| `signoff/` | sign-off configuration, the specification's limits, and the pending list |
+| `scripts/plot_layout.py` | draws `doc/column_layout.png` from the GDS |
+| `tests/` | pytest tests of the scripts, with their inputs in `tests/cases/`, a check that the committed benches are what their generator types out, and the planted faults in `tests/faults/` |
+| `signoff/` | sign-off configurations of the macro and the column, the specification's limits, the crossing corners, and the pending list |
 | `doc/design_review.rst`, `doc/design_notes.rst` | review findings and their coverage, and the design record |
