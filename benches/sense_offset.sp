@@ -189,7 +189,13 @@ repeat 14
   end
   tran 10p 3.5n 0 50p
   let bitline_split = v(xcol.bl) - v(xcol.blb)
+  * a failed meas would leave the last trial's split in place
+  let split_trial = -1
   meas tran split_trial find bitline_split when v(sae)=$half rise=1
+  if split_trial eq -1
+    echo "sae did not cross in offset trial $count: no offset stands"
+    quit 1
+  end
   let last = length(time) - 1
   let reads_one = v(xcol.rd1)[last] gt v(xcol.rd0)[last]
   let split_trial_mv = 1e3 * split_trial

@@ -84,7 +84,8 @@ Other figures of the same run, printed by the benches:
 
 The CI run took 64 minutes 23 seconds of wall time on 8 cores and 272 CPU-minutes in all,
 against a budget of 100, so the budget is missed and listed in `signoff/pending`. The macro
-bench on the extracted column takes about 18 CPU-minutes a run (17.9 at ss, 0 C alone),
+bench on the extracted column takes about 18 CPU-minutes a run (18.3 at ss, 0 C in a
+`signoff sim` run of the same circuits, on one thread),
 against a budget of 8 for the longest run, and CI runs it eleven times: three times in
 `make` (tt at 27, 0 and 85 C, in parallel), seven times in `signoff run`, and once more
 with the decoder-alias fault planted. `make` alone takes about 20 minutes.
