@@ -25,6 +25,8 @@ whole runs:
    * - column CI run
      - ``.ci/run`` on a clean clone of commit 55ed688, with the drawn column extracted,
        whose figures the README gives
+   * - second column CI run
+     - ``.ci/run`` on a clean clone of commit e19ca0c, with the same figures
 
 Clamp window
 ------------

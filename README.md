@@ -88,7 +88,9 @@ bench on the extracted column takes about 18 CPU-minutes a run (18.3 at ss, 0 C 
 `signoff sim` run of the same circuits, on one thread),
 against a budget of 8 for the longest run, and CI runs it eleven times: three times in
 `make` (tt at 27, 0 and 85 C, in parallel), seven times in `signoff run`, and once more
-with the decoder-alias fault planted. `make` alone takes about 20 minutes.
+with the decoder-alias fault planted. `make` alone takes about 20 minutes. A second `.ci/run` on a clean clone of
+commit e19ca0c, which only adds a failure check to the `sense_offset` bench's offset
+search, gave the same table and took 62 minutes 59 seconds and 264 CPU-minutes.
 
 The in-rush figure is the largest of the CI run's macro runs (tt at 0, 27 and 85 C, ss at 0
 and 85 C, ff and fs at 85 C, sf at 0 C) and of `signoff sim` runs of the same commit for the
