@@ -8,6 +8,7 @@ CELLS := bitcell precharge write_driver sense_amp dout_latch latch predecoder wl
 COLUMN_LEAVES := bitcell precharge write_driver sense_amp dout_latch
 NETLISTS := $(CELLS:%=build/cells/%.spice) build/cells/column.spice
 SEQUENCER := build/rtl/sleep_sequencer.vvp
+MODEL := build/model/solsleepram_model
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -16,15 +17,17 @@ CORES := $(shell nproc)
 MEMORY_GB := $(shell awk '/MemAvailable/ {print int($$2 / 1048576)}' /proc/meminfo)
 JOBS := $(shell n=$(CORES); m=$$(( $(MEMORY_GB) / 3 )); [ $$m -lt $$n ] && n=$$m; [ $$n -lt 1 ] && n=1; echo $$n)
 
-.PHONY: all build cells rtl layout macro test pytest signoff crossings clean
+.PHONY: all build cells rtl model layout macro test pytest signoff crossings clean
 
 all: build macro
 
-build: cells rtl layout
+build: cells rtl model layout
 
 cells: $(NETLISTS)
 
 rtl: $(SEQUENCER)
+
+model: $(MODEL)
 
 layout: build/layout/column.gds
 
@@ -46,6 +49,13 @@ build/layout/column.gds: layout/column.tcl
 $(SEQUENCER): rtl/sleep_sequencer.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s sleep_sequencer -o $@ $<
+
+# the model's delays are block-run figures known only at run time, and never zero
+$(MODEL): model/solsleepram.sv model/harness.cpp rtl/sleep_sequencer.sv
+	@mkdir -p $(@D)
+	verilator --cc --exe --build --timing --no-sched-zero-delay -Wall -Wno-DECLFILENAME \
+		--top-module solsleepram -Mdir $(@D)/obj -o ../$(@F) \
+		model/solsleepram.sv rtl/sleep_sequencer.sv model/harness.cpp
 
 # signoff sim exits 1 on a missed row as well as on a failed run; a missed row is reported
 # with the table, and only a run that gave no figure stops the build
