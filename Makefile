@@ -17,7 +17,7 @@ CORES := $(shell nproc)
 MEMORY_GB := $(shell awk '/MemAvailable/ {print int($$2 / 1048576)}' /proc/meminfo)
 JOBS := $(shell n=$(CORES); m=$$(( $(MEMORY_GB) / 3 )); [ $$m -lt $$n ] && n=$$m; [ $$n -lt 1 ] && n=1; echo $$n)
 
-.PHONY: all build cells rtl model layout macro test pytest signoff crossings clean
+.PHONY: all build cells rtl model layout macro test pytest signoff crossings characterise clean
 
 all: build macro
 
@@ -96,6 +96,20 @@ crossings: build
 		echo "$$bench: signoff sim exit $$status"; \
 		cat build/signoff/crossings.sim.$$bench/spec/table.md 2>/dev/null || tail -5 build/crossings/$$bench.log; \
 	done
+
+# the model over supply at every corner, on block runs at each supply, too long for CI; the
+# model bench's row misses here by design, since the whole-macro read is left out
+SUPPLIES := 1.62,1.68,1.74,1.80,1.86,1.92,1.98
+characterise: build
+	@rm -rf build/characterise; mkdir -p build/characterise
+	@for supply in $$(echo $(SUPPLIES) | tr , ' '); do \
+		echo "model at $$supply V"; \
+		MODEL_REFERENCE=skip signoff sim signoff/solsleepram.toml model --corner tt,ss,ff,sf,fs \
+			--at vdd=$$supply --at vdda=$$supply -j $(JOBS) --out build/characterise/$$supply \
+			> build/characterise/$$supply.log 2>&1 || true; \
+	done
+	$(PYTHON) scripts/characterise.py build/characterise --supplies $(SUPPLIES) \
+		--table doc/model_table.rst --plot doc/model_supply.png
 
 clean:
 	rm -rf build

@@ -317,6 +317,13 @@ def figures_of(text):
     return figures
 
 
+def error_pct(model, transistors):
+    """The model's distance from the transistors, in % of the latter."""
+    if transistors <= 0:
+        raise BenchError(f"a transistor access time of {transistors} ns is not a time")
+    return 100 * abs(model - transistors) / transistors
+
+
 def need(figures, names, where):
     missing = [name for name in names if name not in figures]
     if missing:
@@ -365,7 +372,10 @@ def main():
             raise BenchError("the transistor read returned a wrong bit")
         transistor = need(transistors, ["access_ns"], "reference")["access_ns"]
         figures["transistor_access_ns"] = transistor
-        figures["access_error_pct"] = 100 * abs(model["access_ns"] - transistor) / transistor
+        figures["access_error_pct"] = error_pct(model["access_ns"], transistor)
+    record = [f"corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}", f"vdd {vdd:g}", f"vdda {vdda:g}"]
+    record += [f"{name} {value:.6g}" for name, value in figures.items()]
+    (run / "model_figures.txt").write_text("\n".join(record) + "\n")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
