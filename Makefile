@@ -17,7 +17,7 @@ CORES := $(shell nproc)
 MEMORY_GB := $(shell awk '/MemAvailable/ {print int($$2 / 1048576)}' /proc/meminfo)
 JOBS := $(shell n=$(CORES); m=$$(( $(MEMORY_GB) / 3 )); [ $$m -lt $$n ] && n=$$m; [ $$n -lt 1 ] && n=1; echo $$n)
 
-.PHONY: all build cells rtl model layout macro test pytest signoff crossings characterise clean
+.PHONY: all build cells rtl model layout macro plots test pytest signoff crossings characterise clean
 
 all: build macro
 
@@ -70,6 +70,27 @@ macro: build
 		fi; \
 		echo "rows marked missed are open items (signoff/pending)"; \
 	fi
+
+# datasheet plots in doc/ from the waveforms of bench runs; a missed row does not stop a plot,
+# and a run that wrote no waveforms fails in its plot script. The macro run that make leaves at
+# tt is reused while it is newer than its deck, as one run takes 15 to 18 CPU-minutes; a run of
+# its own is at 27 C only, and signoff names its folder by that temperature
+RUNS := build/signoff/solsleepram.sim
+plots: build
+	signoff sim signoff/solsleepram.toml read --corner ss || echo "make: signoff sim read exited $$?"
+	$(PYTHON) scripts/plot_read_waveform.py $(RUNS).read/spec/read/ss_temp_0 doc/read_waveform.png
+	signoff sim signoff/solsleepram.toml hold_snm --corner ss --samples 0 || echo "make: signoff sim hold_snm exited $$?"
+	$(PYTHON) scripts/plot_hold_butterfly.py $(RUNS).hold_snm/spec/hold_snm/ss doc/hold_butterfly.png
+	@run=$(RUNS).macro/spec/macro/tt; \
+	if [ ! $$run/sleep_waves.txt -nt benches/macro.sp ]; then \
+		run=$(RUNS).macro/spec/macro/tt_temp_27.0; \
+		if [ ! $$run/sleep_waves.txt -nt benches/macro.sp ]; then \
+			echo "signoff sim signoff/solsleepram.toml macro --corner tt --at temp=27"; \
+			signoff sim signoff/solsleepram.toml macro --corner tt --at temp=27 || echo "make: signoff sim macro exited $$?"; \
+		fi; \
+	fi; \
+	echo "$(PYTHON) scripts/plot_sleep_rail.py $$run doc/sleep_rail.png"; \
+	$(PYTHON) scripts/plot_sleep_rail.py $$run doc/sleep_rail.png
 
 test: build pytest signoff
 

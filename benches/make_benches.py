@@ -324,7 +324,7 @@ vpull pull 0 pwl(0 0 {pull_on:.3f}n 0 {pull_on + 0.1:.3f}n {{vdd}} {pull_off:.3f
 
 .control
 {CONTROL}
-save v(supply) clk sleep_req ready v(xmac.sleep) {dout_probes()} i(vdda)
+save v(supply) clk sleep_req ready v(xmac.sleep) {dout_probes()} i(vdda) v(vdda) v(pull)
 save {" ".join(f"v({node}) i(vsense{k})" for k, node in enumerate(nodes))}
 save {" ".join(f"v(xmac.xcol{b}.q{w})" for w in range(WORDS) for b in range(BITS))}
 tran 0.2n {stop:.1f}n 0 2n
@@ -349,6 +349,7 @@ meas tran inrush_a min i(vdda) from={request_fall:.3f}n to={accept:.3f}n
 let inrush_ma = -1e3 * inrush_a
 {echo(["inrush_ma"])}
 wrdata dout.txt clk sleep_req ready v(xmac.sleep) v(xmac.vvdd) v(xmac.xcol0.bl) v(xmac.xcol0.blb) {dout_probes()}
+wrdata sleep_waves.txt clk sleep_req ready v(xmac.sleep) v(xmac.vvdd) v(vdda) v(pull)
 .endc
 .end
 """
@@ -427,6 +428,8 @@ def read_bench():
             name = f"t_{label}_{bit}"
             names[label].append(name)
             measures.append(latest(name, f"v(dout{bit})=$&half {direction}=1", at - 1.0))
+    # the read of high_word sets access_ns at ss, 0 C; its waveforms are drawn in doc/read_waveform.png
+    inner = f"v(xmac.wl{high_word}) v(xmac.xcol0.bl) v(xmac.xcol0.blb) v(xmac.sae)"
     text = f"""solsleepram read access: two reads of opposite data, clock edge to the slowest dout bit
 {HEADER}
 
@@ -436,7 +439,7 @@ def read_bench():
 
 .control
 {CONTROL}
-save clk v(supply) {dout_probes()}
+save clk v(supply) {dout_probes()} {inner}
 tran 0.2n {stop:.1f}n 0 2n
 let half = 0.5 * v(supply)[0]
 let supply = v(supply)[0]
@@ -454,6 +457,7 @@ echo "read_errors = $&read_errors"
 if read_errors = 0
 {echo(["access_rise_ns", "access_fall_ns", "access_ns"])}
 end
+wrdata read_waves.txt clk {inner} v(dout0)
 .endc
 .end
 """
