@@ -60,8 +60,9 @@ $(MODEL): model/solsleepram.sv model/harness.cpp rtl/sleep_sequencer.sv
 # signoff sim exits 1 on a missed row as well as on a failed run; a missed row is reported
 # with the table, and only a run that gave no figure stops the build
 MACRO_TABLE := build/signoff/solsleepram.sim.macro/spec/table.md
+# at 27 C alone: the rows that name other temperatures are run at them by make test
 macro: build
-	@status=0; signoff sim signoff/solsleepram.toml macro --corner tt || status=$$?; \
+	@status=0; signoff sim signoff/solsleepram.toml macro --corner tt --at temp=27 || status=$$?; \
 	test -s $(MACRO_TABLE) || { echo "make: the macro bench wrote no table" >&2; exit 1; }; \
 	echo; cat $(MACRO_TABLE); \
 	if [ $$status -ne 0 ]; then \
@@ -72,22 +73,18 @@ macro: build
 	fi
 
 # datasheet plots in doc/ from the waveforms of bench runs; a missed row does not stop a plot,
-# and a run that wrote no waveforms fails in its plot script. The macro run that make leaves at
-# tt is reused while it is newer than its deck, as one run takes 15 to 18 CPU-minutes; a run of
-# its own is at 27 C only, and signoff names its folder by that temperature
+# and a run that wrote no waveforms fails in its plot script. The macro run that make leaves
+# (tt at 27 C) is reused while it is newer than its deck, as one run takes 15 to 18 CPU-minutes
 RUNS := build/signoff/solsleepram.sim
 plots: build
 	signoff sim signoff/solsleepram.toml read --corner ss || echo "make: signoff sim read exited $$?"
 	$(PYTHON) scripts/plot_read_waveform.py $(RUNS).read/spec/read/ss_temp_0 doc/read_waveform.png
 	signoff sim signoff/solsleepram.toml hold_snm --corner ss --samples 0 || echo "make: signoff sim hold_snm exited $$?"
 	$(PYTHON) scripts/plot_hold_butterfly.py $(RUNS).hold_snm/spec/hold_snm/ss doc/hold_butterfly.png
-	@run=$(RUNS).macro/spec/macro/tt; \
+	@run=$(RUNS).macro/spec/macro/tt_temp_27.0; \
 	if [ ! $$run/sleep_waves.txt -nt benches/macro.sp ]; then \
-		run=$(RUNS).macro/spec/macro/tt_temp_27.0; \
-		if [ ! $$run/sleep_waves.txt -nt benches/macro.sp ]; then \
-			echo "signoff sim signoff/solsleepram.toml macro --corner tt --at temp=27"; \
-			signoff sim signoff/solsleepram.toml macro --corner tt --at temp=27 || echo "make: signoff sim macro exited $$?"; \
-		fi; \
+		echo "signoff sim signoff/solsleepram.toml macro --corner tt --at temp=27"; \
+		signoff sim signoff/solsleepram.toml macro --corner tt --at temp=27 || echo "make: signoff sim macro exited $$?"; \
 	fi; \
 	echo "$(PYTHON) scripts/plot_sleep_rail.py $$run doc/sleep_rail.png"; \
 	$(PYTHON) scripts/plot_sleep_rail.py $$run doc/sleep_rail.png

@@ -395,6 +395,49 @@ CI in an empty environment
    which CI leaves empty, so Magic found no technology file. The Makefile now exports
    ``PDK_ROOT`` (default ``/opt/pdk``) to every tool that it runs.
 
+Model and logic
+---------------
+
+Block runs of the model
+   The ``model`` bench builds the model's parameters from two block runs of its own: a read
+   path (row decoder and one extracted column, the other fifteen columns as the fingers of
+   one device per leaf type on the shared controls, with their wire from the column's
+   extraction) and the whole macro from its settled sleep operating point through wake into
+   hold. The first read path put the other fifteen cells of the selected word on the
+   decoder's ``vdda`` source, so their steady read current counted as supply charge: the
+   model read 1.73 mW at tt against the ``power`` bench's 0.989 mW, with 3.95 pC a write
+   cycle on that pin. Those stand-ins are now on a source that is not counted, and the
+   model reads 0.945 mW (``signoff sim`` at all five corners, on commit 55696df with that
+   fix). The same run gave the model's read access within 1.5% of the whole-macro read at
+   every corner (largest at fs: 1.450 ns against 1.472 ns), sleep and hold currents of the
+   array at ff of 62.7 nA and 1246.5 nA against the ``sleep`` bench's 63 nA and 1241 nA,
+   and a wake of 16.58 ns at ss, 0 C against the ``macro`` bench's 16.60 ns.
+
+Run time of the model bench
+   The sleep-to-hold block run takes about 3.5 CPU-minutes a corner, almost all of it in
+   the operating point of the whole macro in sleep: 522 iterations of gmin stepping, of
+   which 187 s of 188 s are spent loading the matrix (a hand run of the bench's deck at ss
+   with ``rusage all``). Sleep and hold windows of 4 and 10 ns in place of 6 and 15 ns moved
+   the figures at tt by at most 0.7% (the recovery time) and are kept. A maximum time step
+   of 0.2 ns in place of 0.1 ns moved the hold current at ss by 10% and saved seconds, so it
+   was dropped. The read path takes 10 s and the whole-macro read about a minute.
+
+Sense-chain fault
+   The planted circuit fault (``tests/faults/sense_chain_bypassed.patch``) feeds the
+   ``sae`` NAND3 the clock in place of the delay chain's output. ``signoff sim`` of the
+   ``read`` bench at ss with the patch read 16 wrong bits at 0 C and at 85 C, so no access
+   time stands and ``read_access`` fails.
+
+Sequencer power
+   The flow's power report of the routed sequencer at the typical Liberty corner with its
+   default activity reads 0.081 mW (``scripts/sequencer_flow.sh``), of which the three
+   flops take 0.0385 mW on the free-running 200 MHz clock, against the architecture's
+   budget of 0.02 mW. The smallest clock buffer and no dummy load in the clock tree cut
+   the figure from 0.130 mW. With the ``power`` bench's 0.989 mW the macro with its
+   sequencer reads 1.07 mW against 1 mW, so the case is on the pending list. Clock gating
+   would still leave an enable cell on the free-running clock, so the remedy is the
+   macro's own power.
+
 Crossings
 ---------
 

@@ -51,3 +51,25 @@ def test_not_a_values_table_fails(tmp_path):
     path.write_text("a,b\n1,2\n")
     with pytest.raises(datasheet_figures.FiguresError):
         datasheet_figures.collect(path, ROWS)
+
+
+def model_record(folder, corner, access):
+    folder.mkdir(parents=True)
+    lines = [f"corner {corner}"] + [f"{name} {access if name == 'access_ns' else 1.0}"
+                                    for name, _, _ in datasheet_figures.MODEL_COLUMNS]
+    (folder / "model_figures.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_model_table_per_corner(tmp_path):
+    for index, corner in enumerate(datasheet_figures.CORNERS):
+        model_record(tmp_path / corner, corner, 1.0 + index)
+    records = datasheet_figures.model_records(tmp_path)
+    assert records["ss"]["access_ns"] == 2.0
+    assert "5.000" in datasheet_figures.model_table(records)
+
+
+def test_model_table_fails_without_a_corner(tmp_path):
+    for corner in datasheet_figures.CORNERS[1:]:
+        model_record(tmp_path / corner, corner, 1.0)
+    with pytest.raises(datasheet_figures.FiguresError, match="tt"):
+        datasheet_figures.model_records(tmp_path)

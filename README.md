@@ -158,14 +158,19 @@ ff.
 
 ## Building and testing
 
-    make          # netlists the leaf schematics, draws the column, compiles the sequencer, runs the macro bench at tt
-    make test     # pytest, then signoff run on every configuration in signoff/
-    make layout   # only the column's GDS, in build/layout/
-    make crossings  # the benches at the corners beside the specification's, once, outside CI
+    make              # netlists the leaf schematics, draws the column, compiles the sequencer and the model, runs the macro bench at tt
+    make test         # pytest, then signoff run on every configuration in signoff/
+    make layout       # only the column's GDS, in build/layout/
+    make model        # only the behavioural model and its Verilator harness, in build/model/
+    make plots        # the datasheet's waveform, rail and butterfly plots in doc/, from bench runs
+    make characterise # the model's tables over supply at every corner, doc/model_table.rst and doc/model_supply.png
+    make crossings    # the benches at the corners beside the specification's, once, outside CI
 
-The build needs xschem, Magic, Netgen, KLayout, Icarus Verilog, ngspice with its Icarus
-shim, Python 3 with numpy and pytest, and the SKY130 PDK under `$PDK_ROOT` (default
-`/opt/pdk`). `.ci/run` installs what is missing, then runs `make` and `make test`.
+The build needs xschem, Magic, Netgen, KLayout, Icarus Verilog, Verilator, ngspice with its
+Icarus shim, OpenROAD with Yosys and the OpenROAD flow scripts (`$FLOW_HOME`, default
+`/opt/orfs/flow`) for the sequencer's flow, Python 3 with numpy and pytest (and matplotlib
+for the plots), and the SKY130 PDK under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run`
+installs what is missing, then runs `make` and `make test`.
 
 The sign-off is the `signoff` command, which the project needs and does not contain. It
 runs every bench of `signoff/solsleepram.toml` at the corners of the specification and
@@ -182,10 +187,15 @@ listed with their reasons in `signoff/pending`, and `signoff run` then ends in
 | `spice/` | column, row decoder and macro netlists above the leaves |
 | `layout/column.tcl` | the drawn column, in Magic Tcl |
 | `rtl/sleep_sequencer.sv` | sleep and wake sequencer |
+| `model/solsleepram.sv`, `model/harness.cpp` | behavioural model of the macro and its Verilator harness |
+| `flow/sequencer/`, `scripts/sequencer_flow.sh` | the sequencer's OpenROAD flow configuration and constraints, and the script that runs and times it |
 | `benches/` | ngspice benches; the macro benches and `hold_snm` are generated with their expected reads by `benches/make_benches.py`, the others are written by hand |
 | `scripts/snm.py`, `scripts/macro_check.py` | butterfly SNM, and the macro bench's readback, wake and sleep-entry figures |
 | `scripts/op_check.py` | voids a bench run whose operating point came from ngspice's transient fallback |
-| `scripts/plot_layout.py` | draws `doc/column_layout.png` from the GDS |
+| `scripts/model_bench.py`, `scripts/characterise.py` | the model bench's block runs, model run and transistor read, and the model's supply tables |
+| `scripts/plot_*.py`, `scripts/waves.py` | the datasheet's plots, from bench runs and the GDS |
+| `scripts/datasheet_figures.py` | types the datasheet's tables of figures per corner from a sign-off run |
 | `tests/` | pytest tests of the scripts, with their inputs in `tests/cases/`, a check that the committed benches are what their generator types out, and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations of the macro and the column, the specification's limits, the crossing corners, and the pending list |
+| `doc/datasheet.rst` | the datasheet |
 | `doc/design_review.rst`, `doc/design_notes.rst` | review findings and their coverage, and the design record |
