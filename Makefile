@@ -17,7 +17,7 @@ CORES := $(shell nproc)
 MEMORY_GB := $(shell awk '/MemAvailable/ {print int($$2 / 1048576)}' /proc/meminfo)
 JOBS := $(shell n=$(CORES); m=$$(( $(MEMORY_GB) / 3 )); [ $$m -lt $$n ] && n=$$m; [ $$n -lt 1 ] && n=1; echo $$n)
 
-.PHONY: all build cells rtl model layout macro plots test pytest signoff crossings characterise clean
+.PHONY: all build cells rtl model layout macro plots sequencer test pytest signoff crossings characterise clean
 
 all: build macro
 
@@ -88,6 +88,16 @@ plots: build
 	fi; \
 	echo "$(PYTHON) scripts/plot_sleep_rail.py $$run doc/sleep_rail.png"; \
 	$(PYTHON) scripts/plot_sleep_rail.py $$run doc/sleep_rail.png
+
+# the sequencer's reset test and its bench around the model, on each parameter case; a case
+# with failed checks prints them and does not stop the others
+SEQUENCER_CASES := tests/cases/model/parameters.txt tests/cases/model/parameters_equal_sense.txt
+sequencer:
+	sh scripts/sequencer_reset.sh
+	@for parameters in $(SEQUENCER_CASES); do \
+		echo "sequencer_bench on $$parameters"; \
+		sh scripts/sequencer_bench.sh $$parameters || exit 1; \
+	done
 
 test: build pytest signoff
 

@@ -59,14 +59,16 @@ keeps each finding, the fix taken, and the bench or test that now covers it. Ben
        E2. The request is launched 0.2 ns after an edge. The rail and bitline recovery
        budget of 3.3 ns needed a 16 um header and a precharge that runs through the whole
        wake state.
-     - ``macro`` at ss, 0 and 85 C (``wake``, ``wake_recovery``)
+     - ``macro`` at ss, 0 and 85 C (``wake``, ``wake_recovery``); ``sequencer_bench`` for
+       the wake count
    * - D5
      - A read accepted at the request's edge reaches ``dout`` after ``iso`` has forced it
        to 0.
      - medium
      - A drain state with ``ready`` and ``iso`` at 0. ``iso`` rises on entry to sleep.
      - ``macro``: the last read of the checkerboard is accepted at the request's edge and
-       counted in ``function_errors``
+       counted in ``function_errors``; ``sequencer_bench`` with its planted
+       ``drain_skipped`` fault
    * - D6
      - With the cell n-well on ``vvdd`` and a clamp drop of 0.24 V the ratio is 63 to 77%.
      - high

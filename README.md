@@ -47,7 +47,8 @@ schematic, and `sense_offset` runs one extracted column with the decoder's schem
 | startup_rail, rail after the supply ramp | at most 5% | 3.94% | ss | extracted column |
 | startup, wrong bits after the ramp | 0 | 0 | all five | extracted column |
 | model_agreement | at most 10% | not built (pending) | | |
-| sequencer bench, reset test and flow (nine rows) | | not built (pending) | | |
+| sequencer bench and reset test (two rows) | 0 | not in the CI run (see Sequencer verification) | | |
+| sequencer flow (seven rows) | | not built (pending) | | |
 
 The project adds rows of its own for cases that the reviews raised:
 
@@ -141,6 +142,51 @@ edge after that is accepted.
 | sleep | open | released, cut | 1 | 0 |
 | wake | closed | with the clock | 1 | 0 |
 
+## Sequencer verification
+
+The sequencer's logic is checked by two command benches that compile
+`rtl/sleep_sequencer.sv` from the tree they run in, so a fault planted in a copy is the one
+simulated. Neither depends on a process corner, so each runs once.
+
+`sequencer_bench` drives the behavioural model, with the product RTL inside it, from a
+SystemVerilog testbench built by Verilator. Its timing checks take the period, the sense
+enable delay and the two sense times from the model's parameter file
+(`tests/cases/model/parameters.txt`). A reference of the state table, the array and the
+output latch runs beside the model and checks the sequencer's outputs after every edge and
+reset, the array after every edge, and `dout` 10 ps either side of each polarity's sense
+time. The directed part covers every transition of the state table, `sleep_req` toggling
+and glitching in each state, reset asserted in each state with the clock high and low and
+in sleep with the clock stopped, the wake count (the header closes at E0, `ready` rises at
+E1, and a read held from before E0 is accepted at E2), a read accepted at the request's
+edge that reaches `dout` in the drain cycle and comes back after 1 us of sleep with the
+clock stopped, and writes offered at every edge with `ready` low. A random stretch of 4000
+edges (seed 0x9E3779B9) then drives `sleep_req` in runs of 1 to 40 cycles and random
+accesses, with `en` high at 70% of the edges that follow `ready` high and 10% of the
+others. Rare resets in either clock phase, `sleep_req` glitches and clock stops in sleep
+are mixed in. The bench prints `checks` and `failures`, and names each failed check.
+
+`sequencer_reset` runs the RTL alone in Icarus Verilog with every input unknown, then
+asserts `rst_n` while `clk` and `sleep_req` stay unknown or move through 0, 1, x and z. It
+counts every output bit that is x or z at 43 sample points: while reset is held, after its
+release with the clock stopped and `sleep_req` unknown, and on a clocked run through every
+state with `sleep_req` known. An unknown `sleep_req` at a rising edge is a host error, so
+the unknown state it gives is printed and not counted, and the next reset, asserted with
+the clock unknown, must clear it. A second instance holds `rst_n` low from time 0, which
+gives no falling edge, and its outputs must be known as well.
+
+| row | limit | figure | simulated | CPU time |
+|---|---|---|---|---|
+| sequencer_bench, failed checks | 0 | 0 of 26496 | model with the RTL, Verilator | 26 s, almost all of it the C++ build |
+| sequencer_reset, unknown outputs | 0 | 0 of 43 samples | RTL, Icarus Verilog | under 1 s |
+
+These figures come from `signoff sim` runs of the two benches, not from the CI run above.
+The planted fault `tests/faults/drain_skipped.patch` takes the active state straight to
+sleep, and the bench on a patched copy then reports 242 failed checks. The model fails one
+parameter case of its own (`tests/cases/model/parameters_equal_sense.txt`, listed in
+`signoff/pending`). When the rise and fall sense times round to the same 1 ps step, its two
+sense branches write the output latch in one time slot, the falling one lands last, and
+every rising bit of a read is lost.
+
 ## Layout
 
 ![column layout](doc/column_layout.png)
@@ -164,6 +210,7 @@ ff.
     make model        # only the behavioural model and its Verilator harness, in build/model/
     make plots        # the datasheet's waveform, rail and butterfly plots in doc/, from bench runs
     make characterise # the model's tables over supply at every corner, doc/model_table.rst and doc/model_supply.png
+    make sequencer    # the sequencer's reset test, and its bench on each parameter case in tests/cases/model/
     make crossings    # the benches at the corners beside the specification's, once, outside CI
 
 The build needs xschem, Magic, Netgen, KLayout, Icarus Verilog, Verilator, ngspice with its
@@ -195,6 +242,7 @@ listed with their reasons in `signoff/pending`, and `signoff run` then ends in
 | `scripts/model_bench.py`, `scripts/characterise.py` | the model bench's block runs, model run and transistor read, and the model's supply tables |
 | `scripts/plot_*.py`, `scripts/waves.py` | the datasheet's plots, from bench runs and the GDS |
 | `scripts/datasheet_figures.py` | types the datasheet's tables of figures per corner from a sign-off run |
+| `tests/sequencer/` | the sequencer's testbench around the model (Verilator) and its reset test (Icarus Verilog), run by `scripts/sequencer_bench.sh` and `scripts/sequencer_reset.sh` |
 | `tests/` | pytest tests of the scripts, with their inputs in `tests/cases/`, a check that the committed benches are what their generator types out, and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations of the macro and the column, the specification's limits, the crossing corners, and the pending list |
 | `doc/datasheet.rst` | the datasheet |
