@@ -422,6 +422,13 @@ Run time of the model bench
    of 0.2 ns in place of 0.1 ns moved the hold current at ss by 10% and saved seconds, so it
    was dropped. The read path takes 10 s and the whole-macro read about a minute.
 
+Output latch of the model
+   The sequencer bench on a parameter case with equal rise and fall sense times
+   (``tests/cases/model/parameters_equal_sense.txt``, ``make sequencer``) failed 7359 of
+   26496 checks: the model's two sense branches each wrote the whole output latch, and in
+   one time slot the falling branch landed last and cleared every rising bit. Each branch
+   now writes only the bits of its own polarity, and the case passes with no failed check.
+
 Sense-chain fault
    The planted circuit fault (``tests/faults/sense_chain_bypassed.patch``) feeds the
    ``sae`` NAND3 the clock in place of the delay chain's output. ``signoff sim`` of the

@@ -140,14 +140,19 @@ module solsleepram (
             word = memory[addr];
             if (now_ns - header_closed_ns < recovery_ns)
                 word = ~word;
+            // each branch writes only its own bits, so the two may land in one time slot
             fork
                 begin
                     #(sae_ns + sense_rise_ns);
-                    sensed <= sensed | word;
+                    for (int bit_index = 0; bit_index < 16; bit_index++)
+                        if (word[bit_index])
+                            sensed[bit_index] <= 1'b1;
                 end
                 begin
                     #(sae_ns + sense_fall_ns);
-                    sensed <= sensed & word;
+                    for (int bit_index = 0; bit_index < 16; bit_index++)
+                        if (!word[bit_index])
+                            sensed[bit_index] <= 1'b0;
                 end
             join_none
         end

@@ -179,13 +179,13 @@ gives no falling edge, and its outputs must be known as well.
 | sequencer_bench, failed checks | 0 | 0 of 26496 | model with the RTL, Verilator | 26 s, almost all of it the C++ build |
 | sequencer_reset, unknown outputs | 0 | 0 of 43 samples | RTL, Icarus Verilog | under 1 s |
 
-These figures come from `signoff sim` runs of the two benches, not from the CI run above.
 The planted fault `tests/faults/drain_skipped.patch` takes the active state straight to
-sleep, and the bench on a patched copy then reports 242 failed checks. The model fails one
-parameter case of its own (`tests/cases/model/parameters_equal_sense.txt`, listed in
-`signoff/pending`). When the rise and fall sense times round to the same 1 ps step, its two
-sense branches write the output latch in one time slot, the falling one lands last, and
-every rising bit of a read is lost.
+sleep, and the bench on a patched copy then reports 242 failed checks. `make sequencer`
+also runs the bench on a second parameter case, `tests/cases/model/parameters_equal_sense.txt`,
+with equal rise and fall sense times. The model first failed it with 7359 failed checks,
+because its two sense branches wrote the whole output latch in one time slot and the
+falling one, landing last, cleared every rising bit. Each branch now writes only its own
+bits, and the case passes.
 
 ## Layout
 
