@@ -433,7 +433,9 @@ Sense-chain fault
    The planted circuit fault (``tests/faults/sense_chain_bypassed.patch``) feeds the
    ``sae`` NAND3 the clock in place of the delay chain's output. ``signoff sim`` of the
    ``read`` bench at ss with the patch read 16 wrong bits at 0 C and at 85 C, so no access
-   time stands and ``read_access`` fails.
+   time stands and ``read_access`` fails. In the ``model`` bench at ss the patch moves the
+   read path's clock-to-``sae`` time from 0.82 ns to 0.58 ns, and ``dout`` then never
+   changes, so the bench stops with no figure.
 
 Sequencer power
    The flow's power report of the routed sequencer at the typical Liberty corner with its

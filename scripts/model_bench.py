@@ -82,7 +82,10 @@ def read_path_deck():
     hold_from, hold_to = edges[-1] + 9.0, edges[-1] + 19.0
     stop = hold_to + 0.5
 
-    windows = {kind: [(edge, edge + period) for edge, k in zip(edges, kinds) if k == kind] for kind in ("read", "write")}
+    # the first write and read are left out: the output latch starts where the operating point
+    # left it, so the first read may or may not swing dout
+    windows = {kind: [(edge, edge + period) for edge, k in list(zip(edges, kinds))[3:] if k == kind]
+               for kind in ("read", "write")}
     windows["idle"] = [(edges[-1], edges[-1] + period)]
     charges = []
     for kind, spans in windows.items():
