@@ -47,35 +47,35 @@ output load                 a minimum inverter and 10 fF on each ``dout`` bit
 
 The corners of every figure are the specification's:
 
-====== ======= ========= ======== ===========
-corner process supply    temp     wire RC
-====== ======= ========= ======== ===========
-tt     tt      1.80 V    27 C     typical
-ss     ss      1.62 V    0 C, 85 C high
-ff     ff      1.98 V    85 C     low
-sf     sf      1.62 V    0 C      typical
-fs     fs      1.62 V    85 C     typical
-====== ======= ========= ======== ===========
+====== ======= ======= =========== =======
+corner process supply  temperature wire RC
+====== ======= ======= =========== =======
+tt     tt      1.80 V  27 C        typical
+ss     ss      1.62 V  0 C, 85 C   high
+ff     ff      1.98 V  85 C        low
+sf     sf      1.62 V  0 C         typical
+fs     fs      1.62 V  85 C        typical
+====== ======= ======= =========== =======
 
 Pins
 ----
 
-============= ========= ===========================================================
-pin           direction function
-============= ========= ===========================================================
-``clk``       in        the rising edge starts an access; may stop low in sleep
-``en``        in        access enable
-``we``        in        1 writes ``din`` to ``addr``, 0 reads ``addr``
-``addr[3:0]`` in        word address
-``din[15:0]`` in        write data
-``dout[15:0]`` out      read data, held until the next read; 0 while isolated
-``sleep_req`` in        synchronous sleep request
-``rst_n``     in        sequencer reset, active low; the reset state is sleep
-``ready``     out       1 when an access at the next rising edge is accepted
-``vdda``      supply    array supply: header, clamp, precharge, cell n-wells
-``vdd``       supply    periphery supply
-``vss``       supply    ground
-============= ========= ===========================================================
+============== ========= ===========================================================
+pin            direction function
+============== ========= ===========================================================
+``clk``        in        the rising edge starts an access; may stop low in sleep
+``en``         in        access enable
+``we``         in        1 writes ``din`` to ``addr``, 0 reads ``addr``
+``addr[3:0]``  in        word address
+``din[15:0]``  in        write data
+``dout[15:0]`` out       read data, held until the next read; 0 while isolated
+``sleep_req``  in        synchronous sleep request
+``rst_n``      in        sequencer reset, active low; the reset state is sleep
+``ready``      out       1 when an access at the next rising edge is accepted
+``vdda``       supply    array supply: header, clamp, precharge, cell n-wells
+``vdd``        supply    periphery supply
+``vss``        supply    ground
+============== ========= ===========================================================
 
 ============================== ===========================================================
 input timing, all but ``clk``  value
@@ -169,7 +169,8 @@ array (``vdda`` pin)        63 nA     1241 nA
 whole macro (both pins)     5.39 uA   7.39 uA
 =========================== ========= ===================
 
-The ratio of the array's currents is 5.07% (limit 40%), and 4.27% with ``vdd`` 0.1 V below
+The model's table below gives the same currents at every corner. The ratio of the array's
+currents is 5.07% (limit 40%), and 4.27% with ``vdd`` 0.1 V below
 ``vdda`` (row ``sleep_ratio_low_vdd``). The periphery is not gated, so it carries most of
 the whole macro's current in sleep. The sleep rail sits at 1.267 V at ff, 1.211 V at tt
 and 1.020 V at ss.
@@ -177,12 +178,15 @@ and 1.020 V at ss.
 Active power at tt, 1.8 V, 27 C, with alternating reads and writes of alternating data at
 200 MHz, is 0.989 mW from both pins (0.630 mW from ``vdd`` and 0.360 mW from ``vdda``) on
 the extracted column. The sequencer is co-simulated as RTL in that bench and draws nothing
-there. The routed sequencer draws 0.081 mW at the typical Liberty corner in the flow's power
-report (default activity), so the macro with its sequencer comes to 1.07 mW, above the
-specification's 1 mW. This is listed as open.
+there. The routed sequencer draws 0.045 mW at the typical Liberty corner under the same
+workload (clock only) and 0.081 mW with the flow's default activity, by OpenROAD's power
+report, so the macro with its sequencer comes to 1.034 mW, above the specification's 1 mW.
+This is listed as open.
 
-The peak ``vdda`` current on wake, the in-rush as the header closes, is 1.82 mA at tt, 0 C,
-the largest over every corner at 0 C and 85 C.
+The peak ``vdda`` current on wake, the in-rush as the header closes, is 1.59 mA at ff,
+85 C, the largest of the landing run's macro runs. An earlier CI run of the same circuit
+(commit 55ed688), which also ran tt at 0 C, read 1.82 mA there, the largest over every
+corner at 0 C and 85 C.
 
 Figures per corner
 ------------------
@@ -212,6 +216,12 @@ and the whole-macro ``read`` deck beside it, and prints the model's read access 
 the transistors' (row ``model_agreement``, limit 10%).
 
 .. include:: datasheet_model.rst
+
+The model's read access is within 1.5% of the transistors' at every corner, and its wake
+within 0.1 ns of the ``macro`` bench's (16.58 ns against 16.60 ns at ss, 0 C). Its sleep
+and hold currents of the array at ff (62.7 nA and 1246.5 nA) are within 0.5% of the
+``sleep`` bench's. Its active power at tt is 0.935 mW against the ``power`` bench's
+0.989 mW, since its read path holds the input latches only as their clock load.
 
 Over supply the model gives the tables below, from ``make characterise``, which reruns the
 block runs at each corner and supply (without the whole-macro read) and the model on them.

@@ -27,6 +27,9 @@ whole runs:
        whose figures the README gives
    * - second column CI run
      - ``.ci/run`` on a clean clone of commit e19ca0c, with the same figures
+   * - landing run
+     - ``.ci/run`` on a clean clone of commit c719237, with the model, the sequencer's
+       benches and flow, and three faults, whose figures the README and the datasheet give
 
 Clamp window
 ------------
@@ -388,6 +391,14 @@ Run time of the macro bench
    eleven times and took 272 CPU-minutes in all against CI's budget of 100 (64 minutes on 8
    cores); both misses are on the pending list.
 
+   ``make`` now runs the bench at tt and 27 C alone, since ``make test`` runs the rows that
+   name 0 and 85 C at their own corners. That leaves nine runs in CI: one in ``make``, seven
+   in ``signoff run`` (ss at 0 C twice, once for the rows at every corner and once for the
+   rows at both temperature ends, which ``signoff`` names apart), and the decoder-alias
+   fault. The landing run, with the ``model`` bench (about 5 CPU-minutes a corner), the
+   sequencer's benches and flow (about a minute) and the new fault (two ``read`` runs)
+   added, took 250 CPU-minutes and 63 minutes 50 seconds on 8 cores.
+
 CI in an empty environment
    The first ``.ci/run`` of the drawn column, with nothing in the environment but
    ``PATH``, stopped at ``make layout``: the kit's ``sky130A.magicrc`` takes the kit's
@@ -439,13 +450,22 @@ Sense-chain fault
 
 Sequencer power
    The flow's power report of the routed sequencer at the typical Liberty corner with its
-   default activity reads 0.081 mW (``scripts/sequencer_flow.sh``), of which the three
-   flops take 0.0385 mW on the free-running 200 MHz clock, against the architecture's
-   budget of 0.02 mW. The smallest clock buffer and no dummy load in the clock tree cut
-   the figure from 0.130 mW. With the ``power`` bench's 0.989 mW the macro with its
-   sequencer reads 1.07 mW against 1 mW, so the case is on the pending list. Clock gating
-   would still leave an enable cell on the free-running clock, so the remedy is the
-   macro's own power.
+   default activity reads 0.081 mW (``scripts/sequencer_flow.sh``), against the
+   architecture's budget of 0.02 mW. Attempts, each on the flow's routed result:
+
+   1. The smallest clock buffer and no dummy load in the clock tree: 0.130 mW fell to
+      0.081 mW, with no loss of slack.
+   2. The ``power`` bench's own workload, with ``sleep_req`` and ``rst_n`` held and only
+      the clock toggling (an OpenROAD session on ``6_final.odb`` and ``6_final.spef`` with
+      ``set_power_activity -input -activity 0``): 0.0447 mW, of which the three flops'
+      clock pins take 0.0242 mW and the three clock buffers 0.0205 mW.
+
+   With the ``power`` bench's 0.989 mW the macro with its sequencer then reads 1.034 mW
+   against 1 mW. Gating the flops' clock until a state change is due would still leave a
+   latch and a gate on the free-running clock. Taking their share as about 0.01 mW (an
+   estimate from the clock-pin figures above, not a run) the sum stays at about 1.00 mW with
+   no margin, so the remedy lies in the macro's own power as well. The case is on the
+   pending list.
 
 Crossings
 ---------

@@ -9,9 +9,12 @@ sleep returns its data 16 ns after the wake request at typical.
 
 The core is one drawn column (16 bitcells, precharge-equalizer, write driver, sense
 amplifier and output latch), tiled 16 times. The column's layout is extracted for
-capacitance and simulated in the macro benches. The row decoder, input latches, header and
-sequencer are still schematics (nfet_01v8 and pfet_01v8 only), and the sequencer is
-SystemVerilog co-simulated in ngspice.
+capacitance and simulated in the macro benches. The row decoder, input latches and header
+are still schematics (nfet_01v8 and pfet_01v8 only). The sequencer is SystemVerilog,
+co-simulated in ngspice and taken through the stock OpenROAD flow on sky130hd. A
+real-number SystemVerilog model of the macro, driven from Verilator, takes its figures
+from block runs at each corner and gives the supply tables of the datasheet,
+`doc/datasheet.rst`.
 
 ```
  addr[3:0] en we ─► input latches ─► predecode ─► 16 x (NAND3 + WL driver) ─► wl[15:0]
@@ -27,11 +30,13 @@ SystemVerilog co-simulated in ngspice.
 
 ## Results
 
-All figures come from one run of `.ci/run` on a clean clone of commit 55ed688 (the CI run),
-which ran every bench at the corners of the specification. The macro benches (`read`,
-`macro`, `power`, `hold`, `sleep`, `startup`) run the whole macro as transistors with the
-extracted column and the sequencer co-simulated; the one-cell benches run the bitcell's
-schematic, and `sense_offset` runs one extracted column with the decoder's schematic.
+All figures come from one run of `.ci/run` on a clean clone of commit c719237 (the landing
+run), which ran every bench at the corners of the specification and ended in
+`SIGNOFF PASS` for both configurations. The macro benches (`read`, `macro`, `power`,
+`hold`, `sleep`, `startup`) run the whole macro as transistors with the extracted column
+and the sequencer co-simulated; the one-cell benches run the bitcell's schematic, and
+`sense_offset` runs one extracted column with the decoder's schematic. The datasheet,
+`doc/datasheet.rst`, gives every row at every corner.
 
 | row | limit | figure | worst corner | netlist |
 |---|---|---|---|---|
@@ -43,12 +48,15 @@ schematic, and `sense_offset` runs one extracted column with the decoder's schem
 | read_snm, 30 mismatch samples at each corner | at least 90 mV | 305.6 mV | sf, sample 18 | schematic bitcell |
 | hold_snm at the settled rail, 30 mismatch samples | at least 80 mV | 392.0 mV | ss, sample 5 | schematic bitcell |
 | sleep_ratio, `vdda` in sleep over ungated hold | at most 40% (stretch 25%) | 5.07% | ff, 85 C | extracted column |
-| power, 200 MHz alternating reads and writes | at most 1 mW | 0.989 mW | tt | extracted column |
+| power, 200 MHz alternating reads and writes | at most 1 mW | 0.989 mW | tt | extracted column, sequencer as RTL |
 | startup_rail, rail after the supply ramp | at most 5% | 3.94% | ss | extracted column |
 | startup, wrong bits after the ramp | 0 | 0 | all five | extracted column |
-| model_agreement | at most 10% | not built (pending) | | |
-| sequencer bench and reset test (two rows) | 0 | not in the CI run (see Sequencer verification) | | |
-| sequencer flow (seven rows) | | not built (pending) | | |
+| model_agreement, model read access against the transistors | at most 10% | 1.48% | fs | model on block runs, extracted macro |
+| sequencer_bench, failed checks | 0 | 0 of 26496 | | model with the RTL, Verilator |
+| sequencer_reset, unknown outputs after reset | 0 | 0 of 43 samples | | RTL, Icarus Verilog |
+| sequencer_routed, violations | 0 | 0 | | routed sky130hd netlist |
+| sequencer_period and sequencer_derate | at most 5 ns, at least 5% | 5 ns, 5% | | routed sky130hd netlist |
+| sequencer setup and hold slack | at least 0 ns | 1.086 and 0.525 ns slow, 2.223 and 0.136 ns fast | | routed sky130hd netlist |
 
 The project adds rows of its own for cases that the reviews raised:
 
@@ -65,10 +73,24 @@ The project adds rows of its own for cases that the reviews raised:
 | write_trip, `bl` level that flips a selected cell, 30 samples | at least 300 mV | 548.6 mV | sf, 85 C, sample 1 | schematic bitcell |
 | write_errors, cell not written with `bl` at ground | 0 | 0 | sf, 0 and 85 C | schematic bitcell |
 
+Three planted faults are caught in the same run: a decoder alias (`function_tt`), the
+sense enable wired past its delay chain (`read_access` at ss, where reads return wrong
+bits), and a sequencer that skips the drain state (`sequencer_bench`). The column's
+n-well strapped to `vvdd` is caught by `signoff/column.toml`.
+
 `signoff/column.toml` ends in `SIGNOFF PASS` in the same run: DRC clean in Magic and the
 KLayout deck, LVS matched, capacitance extracted, and the `sense_offset` bench on the
 extracted column without mismatch reads no wrong read and a margin of at least 195.3 mV
 (ss) at tt, ss and ff.
+
+`SIGNOFF PASS` covers the rows of the configurations. Three items of the project's own
+stay open in `signoff/pending`, which CI prints:
+
+| item | figure |
+|---|---|
+| power of the macro with its sequencer | 1.034 mW against 1 mW: the bench's 0.989 mW, which co-simulates the sequencer as RTL, and 0.045 mW of the routed sequencer at the typical Liberty corner under the same workload (OpenROAD's power report) |
+| CI time | 250 CPU-minutes against a budget of 100 |
+| sleep ratio at the cold slow crossing corner | 41.8% at ss, 1.62 V, 0 C with low wire RC (`make crossings`); the ratio is specified at ff, 85 C, where it reads 5.07% |
 
 Other figures of the same run, printed by the benches:
 
@@ -80,23 +102,20 @@ Other figures of the same run, printed by the benches:
 | sense paths' share of the `vdd` current in sleep (16 columns) | 10.1% | ff, 85 C |
 | floating bitlines in sleep (column 0) | 1.975 V | ff, 85 C |
 | power split, `vdd` and `vdda` | 0.630 mW and 0.360 mW | tt |
-| peak `vdda` current on wake, largest over every corner at 0 C and 85 C (and tt at 27 C) | 1.82 mA | tt, 0 C |
+| peak `vdda` current on wake, largest of the landing run's macro runs | 1.59 mA | ff, 85 C |
+| the same at tt, 0 C, which the landing run no longer makes (column CI run, commit 55ed688, same circuit) | 1.82 mA | tt, 0 C |
 | read access, rising and falling `dout` | 1.80 ns and 1.70 ns | ss, 0 C |
+| model read access and active power | 1.782 ns and 0.715 mW at ss; 1.187 ns and 0.935 mW at tt | ss, tt |
 
-The CI run took 64 minutes 23 seconds of wall time on 8 cores and 272 CPU-minutes in all,
-against a budget of 100, so the budget is missed and listed in `signoff/pending`. The macro
-bench on the extracted column takes about 18 CPU-minutes a run (18.3 at ss, 0 C in a
-`signoff sim` run of the same circuits, on one thread),
-against a budget of 8 for the longest run, and CI runs it eleven times: three times in
-`make` (tt at 27, 0 and 85 C, in parallel), seven times in `signoff run`, and once more
-with the decoder-alias fault planted. `make` alone takes about 20 minutes. A second `.ci/run` on a clean clone of
-commit e19ca0c, which only adds a failure check to the `sense_offset` bench's offset
-search, gave the same table and took 62 minutes 59 seconds and 264 CPU-minutes.
-
-The in-rush figure is the largest of the CI run's macro runs (tt at 0, 27 and 85 C, ss at 0
-and 85 C, ff and fs at 85 C, sf at 0 C) and of `signoff sim` runs of the same commit for the
-three that CI does not make (ff and fs at 0 C, sf at 85 C), which read 1.66, 1.08 and
-0.94 mA.
+The landing run took 63 minutes 50 seconds of wall time on 8 cores and 250 CPU-minutes in
+all, against a budget of 100, so the budget is missed and listed in `signoff/pending`.
+The macro bench on the extracted column takes about 18 CPU-minutes a run against a budget
+of 8 for the longest run, and CI runs it nine times: once in `make` (tt at 27 C), seven
+times in `signoff run` (ss at 0 C twice, once for the rows at every corner and once for the
+rows at both temperature ends), and once more with the decoder-alias fault planted. The
+`model` bench takes about 5 CPU-minutes a corner, most of it in the operating point of the
+whole macro in sleep. `make characterise` made the datasheet's supply tables in a separate
+run of the same commit, partly beside the landing run.
 
 ## Ports
 
