@@ -17,7 +17,7 @@ CORES := $(shell nproc)
 MEMORY_GB := $(shell awk '/MemAvailable/ {print int($$2 / 1048576)}' /proc/meminfo)
 JOBS := $(shell n=$(CORES); m=$$(( $(MEMORY_GB) / 3 )); [ $$m -lt $$n ] && n=$$m; [ $$n -lt 1 ] && n=1; echo $$n)
 
-.PHONY: all build cells rtl model layout macro plots sequencer test pytest signoff crossings characterise clean
+.PHONY: all build cells rtl model layout macro plots sequencer test pytest signoff crossings characterise datasheet clean
 
 all: build macro
 
@@ -138,6 +138,13 @@ characterise: build
 	done
 	$(PYTHON) scripts/characterise.py build/characterise --supplies $(SUPPLIES) \
 		--table doc/model_table.rst --plot doc/model_supply.png
+
+# the datasheet's tables per corner, from the last signoff run of this tree (make test)
+DATASHEET_RUN ?= the last signoff run of this tree
+SIGNOFF_SPEC := build/signoff/solsleepram/spec
+datasheet:
+	$(PYTHON) scripts/datasheet_figures.py $(SIGNOFF_SPEC)/values.csv --run "$(DATASHEET_RUN)" \
+		--out doc/datasheet_figures.rst --model $(SIGNOFF_SPEC)/model --model-out doc/datasheet_model.rst
 
 clean:
 	rm -rf build

@@ -424,6 +424,17 @@ Block runs of the model
    array at ff of 62.7 nA and 1246.5 nA against the ``sleep`` bench's 63 nA and 1241 nA,
    and a wake of 16.58 ns at ss, 0 C against the ``macro`` bench's 16.60 ns.
 
+Charge of the first read
+   The first ``make characterise`` run gave an active power over supply that jumped by up
+   to 15% between neighbouring supplies (tt: 0.741, 0.765, 0.830 and 0.945 mW from 1.62 V
+   to 1.80 V). The read path's first read could swing ``dout`` or not, because the output
+   latch starts where the operating point leaves it: column 0 drew 69 fC from ``vdd`` in that
+   read at 1.62 V and 27 fC at 1.68 V, against 50 fC and 70 fC in the two later reads, and
+   the sixteen columns multiply the difference. The charge per cycle is now taken from the
+   second and third writes and reads alone, whose ``dout`` swing is known, and the table
+   rises smoothly (tt: 0.733, 0.797, 0.864 and 0.935 mW; ``make characterise`` on commit
+   c719237). Read access did not move.
+
 Run time of the model bench
    The sleep-to-hold block run takes about 3.5 CPU-minutes a corner, almost all of it in
    the operating point of the whole macro in sleep: 522 iterations of gmin stepping, of

@@ -231,6 +231,7 @@ ff.
     make characterise # the model's tables over supply at every corner, doc/model_table.rst and doc/model_supply.png
     make sequencer    # the sequencer's reset test, and its bench on each parameter case in tests/cases/model/
     make crossings    # the benches at the corners beside the specification's, once, outside CI
+    make datasheet    # after make test: the datasheet's tables per corner, from that sign-off run
 
 The build needs xschem, Magic, Netgen, KLayout, Icarus Verilog, Verilator, ngspice with its
 Icarus shim, OpenROAD with Yosys and the OpenROAD flow scripts (`$FLOW_HOME`, default
