@@ -15,6 +15,9 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT / "benches"))
 import make_benches as benches  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "scripts"))
+import op_check  # noqa: E402
+
 MODEL = ROOT / "build" / "model" / "solsleepram_model"
 FIGURE = re.compile(r"^(\w+) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)$")
 COLUMNS = 16
@@ -270,7 +273,12 @@ let i_hold_vdd_na = -1e9 * hold_vdd
 * 50 mV of vdda; a node that never fell below that level counts from the edge
 let done = {wake_edge:.3f}e-9
 foreach node xmac.vvdd xmac.xcol0.bl xmac.xcol0.blb
+  let start_v = -1
   meas tran start_v find v($node) at={wake_edge:.3f}n
+  if start_v lt 0
+    echo "$node was not found at the wake edge: no figure stands"
+    quit 1
+  end
   if start_v lt level
     let t_back = -1
     meas tran t_back when v($node)=$&level rise=last from={wake_edge:.3f}n to={wake_edge + 10:.3f}n
@@ -308,6 +316,11 @@ def simulate(run, name, text):
     figures = figures_of(log.read_text())
     if status != 0:
         raise BenchError(f"ngspice exited {status} on {name}.sp (see {log})")
+    try:
+        if op_check.fell_back(log):
+            raise BenchError(f"the operating point of {name}.sp fell back to a transient (see {log})")
+    except ValueError as error:
+        raise BenchError(str(error)) from error
     return figures
 
 
