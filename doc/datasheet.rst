@@ -226,7 +226,8 @@ and hold currents of the array at ff (62.7 nA and 1246.5 nA) are within 0.5% of 
 Over supply the model gives the tables below, from ``make characterise``, which reruns the
 block runs at each corner and supply (without the whole-macro read) and the model on them.
 They are records of the model, not of the transistors, and were made by one ``make
-characterise`` run of commit c719237, the landing run's, which took 134 CPU-minutes.
+characterise`` run of commit c719237, whose model bench differs from the landing
+commit's only in the checks that void a failed block run. It took 134 CPU-minutes.
 
 .. include:: model_table.rst
 

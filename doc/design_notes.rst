@@ -27,9 +27,12 @@ whole runs:
        whose figures the README gives
    * - second column CI run
      - ``.ci/run`` on a clean clone of commit e19ca0c, with the same figures
-   * - landing run
+   * - first landing run
      - ``.ci/run`` on a clean clone of commit c719237, with the model, the sequencer's
-       benches and flow, and three faults, whose figures the README and the datasheet give
+       benches and flow, and three faults
+   * - landing run
+     - ``.ci/run`` on a clean clone of commit 4dc4be0, which adds the model bench's checks
+       on a failed block run, with the same figures; the README and the datasheet give them
 
 Clamp window
 ------------
@@ -397,7 +400,8 @@ Run time of the macro bench
    rows at both temperature ends, which ``signoff`` names apart), and the decoder-alias
    fault. The landing run, with the ``model`` bench (about 5 CPU-minutes a corner), the
    sequencer's benches and flow (about a minute) and the new fault (two ``read`` runs)
-   added, took 250 CPU-minutes and 63 minutes 50 seconds on 8 cores.
+   added, took 250 CPU-minutes and 63 minutes 50 seconds on 8 cores (first landing run), and
+   230 CPU-minutes and 57 minutes 8 seconds in the landing run.
 
 CI in an empty environment
    The first ``.ci/run`` of the drawn column, with nothing in the environment but

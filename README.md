@@ -30,7 +30,7 @@ from block runs at each corner and gives the supply tables of the datasheet,
 
 ## Results
 
-All figures come from one run of `.ci/run` on a clean clone of commit c719237 (the landing
+All figures come from one run of `.ci/run` on a clean clone of commit 4dc4be0 (the landing
 run), which ran every bench at the corners of the specification and ended in
 `SIGNOFF PASS` for both configurations. The macro benches (`read`, `macro`, `power`,
 `hold`, `sleep`, `startup`) run the whole macro as transistors with the extracted column
@@ -89,7 +89,7 @@ stay open in `signoff/pending`, which CI prints:
 | item | figure |
 |---|---|
 | power of the macro with its sequencer | 1.034 mW against 1 mW: the bench's 0.989 mW, which co-simulates the sequencer as RTL, and 0.045 mW of the routed sequencer at the typical Liberty corner under the same workload (OpenROAD's power report) |
-| CI time | 250 CPU-minutes against a budget of 100 |
+| CI time | 230 CPU-minutes against a budget of 100 |
 | sleep ratio at the cold slow crossing corner | 41.8% at ss, 1.62 V, 0 C with low wire RC (`make crossings`); the ratio is specified at ff, 85 C, where it reads 5.07% |
 
 Other figures of the same run, printed by the benches:
@@ -107,7 +107,7 @@ Other figures of the same run, printed by the benches:
 | read access, rising and falling `dout` | 1.80 ns and 1.70 ns | ss, 0 C |
 | model read access and active power | 1.782 ns and 0.715 mW at ss; 1.187 ns and 0.935 mW at tt | ss, tt |
 
-The landing run took 63 minutes 50 seconds of wall time on 8 cores and 250 CPU-minutes in
+The landing run took 57 minutes 8 seconds of wall time on 8 cores and 230 CPU-minutes in
 all, against a budget of 100, so the budget is missed and listed in `signoff/pending`.
 The macro bench on the extracted column takes about 18 CPU-minutes a run against a budget
 of 8 for the longest run, and CI runs it nine times: once in `make` (tt at 27 C), seven
@@ -115,7 +115,9 @@ times in `signoff run` (ss at 0 C twice, once for the rows at every corner and o
 rows at both temperature ends), and once more with the decoder-alias fault planted. The
 `model` bench takes about 5 CPU-minutes a corner, most of it in the operating point of the
 whole macro in sleep. `make characterise` made the datasheet's supply tables in a separate
-run of the same commit, partly beside the landing run.
+run of commit c719237, whose model bench differs from the landing commit's only in the
+checks that void a failed block run. An earlier `.ci/run` of c719237 gave the same table
+and took 250 CPU-minutes.
 
 ## Ports
 
