@@ -179,8 +179,9 @@ Active power at tt, 1.8 V, 27 C, with alternating reads and writes of alternatin
 200 MHz, is 0.989 mW from both pins (0.630 mW from ``vdd`` and 0.360 mW from ``vdda``) on
 the extracted column. The sequencer is co-simulated as RTL in that bench and draws nothing
 there. The routed sequencer draws 0.045 mW at the typical Liberty corner under the same
-workload (clock only) and 0.081 mW with the flow's default activity, by OpenROAD's power
-report, so the macro with its sequencer comes to 1.034 mW, above the specification's 1 mW.
+workload (clock only, an OpenROAD session on the flow's routed result with the inputs held,
+``doc/design_notes.rst``) and 0.081 mW with the flow's default activity (the landing run's
+``sequencer_flow``), so the macro with its sequencer comes to 1.034 mW, above the specification's 1 mW.
 This is listed as open.
 
 The peak ``vdda`` current on wake, the in-rush as the header closes, is 1.59 mA at ff,

@@ -88,7 +88,7 @@ stay open in `signoff/pending`, which CI prints:
 
 | item | figure |
 |---|---|
-| power of the macro with its sequencer | 1.034 mW against 1 mW: the bench's 0.989 mW, which co-simulates the sequencer as RTL, and 0.045 mW of the routed sequencer at the typical Liberty corner under the same workload (OpenROAD's power report) |
+| power of the macro with its sequencer | 1.034 mW against 1 mW: the bench's 0.989 mW, which co-simulates the sequencer as RTL, and 0.045 mW of the routed sequencer at the typical Liberty corner under the same workload (an OpenROAD session on the flow's routed result with the inputs held, doc/design_notes.rst) |
 | CI time | 230 CPU-minutes against a budget of 100 |
 | sleep ratio at the cold slow crossing corner | 41.8% at ss, 1.62 V, 0 C with low wire RC (`make crossings`); the ratio is specified at ff, 85 C, where it reads 5.07% |
 
@@ -194,6 +194,8 @@ state with `sleep_req` known. An unknown `sleep_req` at a rising edge is a host 
 the unknown state it gives is printed and not counted, and the next reset, asserted with
 the clock unknown, must clear it. A second instance holds `rst_n` low from time 0, which
 gives no falling edge, and its outputs must be known as well.
+
+The figures are the landing run's; the CPU times are from `signoff sim` runs of the two benches.
 
 | row | limit | figure | simulated | CPU time |
 |---|---|---|---|---|
