@@ -11,6 +11,7 @@ from pathlib import Path
 
 PERIOD = 5.0
 LAUNCH = 0.5
+SETUP = 1.0
 EDGE = 0.1
 WORDS = 16
 BITS = 16
@@ -357,6 +358,72 @@ wrdata sleep_waves.txt clk sleep_req ready v(xmac.sleep) v(xmac.vvdd) v(vdda) v(
     (OUT / "macro.expect.json").write_text(json.dumps(expect, indent=1) + "\n")
 
 
+def wake_bench():
+    """From the sleep operating point: the clock restarts, sleep_req falls 0.2 ns after an edge, every word is read."""
+    host = Host()
+    expect = {"start": "operating point", "function": [], "retention": [], "wake": None, "sleep_entry": None}
+
+    # reset holds sleep through the operating point; the request and a read of word 0 are
+    # raised at once and held, as by a host that issued the read before the sleep
+    held_word = 0
+    host.set("sleep_req", 0.1, 1)
+    host.set("en", 0.1, 1)
+    host.set("rst_n", 3.0, 1)
+
+    # the clock restarts two cycles before the wake request
+    restart = 10.0
+    host.clock(restart, 2)
+    request_fall = restart + PERIOD + 0.2
+    host.set("sleep_req", request_fall, 0)
+    wake_edge = restart + 2 * PERIOD
+    accept = restart + 4 * PERIOD
+    expect["wake"] = {"request_ns": request_fall, "edge_ns": accept, "word": CHECKER[held_word]}
+    expect["retention"].append((accept, CHECKER[held_word]))
+    edge = accept + PERIOD
+    for word in range(1, WORDS):
+        host.access(edge, False, word)
+        expect["retention"].append((edge, CHECKER[word]))
+        edge += PERIOD
+    host.launch(edge - PERIOD, en=0)
+    last = host.clock(restart + 2 * PERIOD, int((edge - restart) / PERIOD) - 1)
+    stop = last + PERIOD
+
+    text = f"""solsleepram wake: from the settled sleep operating point, wake request 0.2 ns after an edge, every word read
+{HEADER}
+
+{common()}
+* host
+{host.sources()}
+
+* operating point in sleep with the checkerboard stored
+{nodesets(CHECKER)}
+
+.control
+{CONTROL}
+save v(supply) clk sleep_req ready v(xmac.sleep) {dout_probes()} i(vdda) i(vdd) v(xmac.vvdd) v(xmac.xcol0.bl) v(xmac.xcol0.blb)
+save {" ".join(f"v(xmac.xcol{b}.q{w})" for w in range(WORDS) for b in range(BITS))}
+tran 0.2n {stop:.1f}n 0 2n
+let supply = v(supply)[0]
+
+* the pattern at the operating point and still at the edge that closes the header
+{cell_checks(CHECKER, 0.5, "pattern_errors_op")}
+{cell_checks(CHECKER, wake_edge - 0.1, "pattern_errors_release")}
+meas tran rail_v find v(xmac.vvdd) at=0.5n
+meas tran rail_wake_v find v(xmac.vvdd) at={wake_edge - 0.1:.3f}n
+{echo(["supply", "pattern_errors_op", "pattern_errors_release", "rail_v", "rail_wake_v"], "flags.txt")}
+meas tran inrush_a min i(vdda) from={request_fall:.3f}n to={accept:.3f}n
+meas tran inrush_vdd_a min i(vdd) from={request_fall:.3f}n to={accept:.3f}n
+let inrush_ma = -1e3 * inrush_a
+let inrush_vdd_ma = -1e3 * inrush_vdd_a
+{echo(["inrush_ma", "inrush_vdd_ma"])}
+wrdata dout.txt clk sleep_req ready v(xmac.sleep) v(xmac.vvdd) v(xmac.xcol0.bl) v(xmac.xcol0.blb) {dout_probes()}
+.endc
+.end
+"""
+    write_bench("wake", text)
+    (OUT / "wake.expect.json").write_text(json.dumps(expect, indent=1) + "\n")
+
+
 def latest(name, event, after):
     """A measure of the time of a dout or clock crossing after a given time (ns)."""
     return f"meas tran {name} when {event} td={after:.3f}n"
@@ -402,6 +469,44 @@ echo "errors = $&errors"
 .end
 """
     write_bench("hold", text)
+
+
+def setup_bench():
+    """Back-to-back writes and reads with every input launched the stated setup time before its edge."""
+    host = Host(launch=PERIOD - SETUP)
+    edge = wake(host, 5.0)
+    words = [(4, 0x3C3C), (5, 0xC3C3), (11, 0x9669), (10, 0x6996)]
+    for k, (word, data) in enumerate(words):
+        host.access(edge + k * PERIOD, True, word, data)
+    reads = []
+    for k, (word, data) in enumerate(words):
+        at = edge + (len(words) + k) * PERIOD
+        host.access(at, False, word)
+        reads.append((at, data))
+    host.launch(reads[-1][0], en=0)
+    last = host.clock(5.0, int((reads[-1][0] - 5.0) / PERIOD) + 2)
+    stop = last + PERIOD
+    text = f"""solsleepram setup: writes and reads back to back, every input launched {SETUP:g} ns before its edge
+{HEADER}
+
+{common()}
+* host: each input changes {SETUP:g} ns before the edge that accepts it, and holds until
+* {SETUP:g} ns before the next
+{host.sources()}
+
+.control
+{CONTROL}
+save clk v(supply) {dout_probes()}
+tran 0.2n {stop:.1f}n 0 2n
+let supply = v(supply)[0]
+{read_checks(reads, "errors")}
+let setup_ns = {SETUP:g}
+echo "setup_ns = $&setup_ns"
+echo "errors = $&errors"
+.endc
+.end
+"""
+    write_bench("setup", text)
 
 
 def read_bench():
@@ -775,8 +880,10 @@ def main():
     OUT = parser.parse_args().out
     OUT.mkdir(parents=True, exist_ok=True)
     macro_bench()
+    wake_bench()
     read_bench()
     hold_bench()
+    setup_bench()
     sleep_bench()
     power_bench()
     startup_bench()

@@ -1,11 +1,16 @@
 #!/usr/bin/env python3
-"""Figures of the macro bench from its waveforms: wrong bits read back, wake time, sleep entry.
+"""Figures of the macro and wake benches from their waveforms: wrong bits read back, wake time, sleep entry.
 
 Reads dout.txt (wrdata of time, clk, sleep_req, ready, the internal sleep line, the
 rail, column 0's bitlines and dout0..15) and flags.txt (figures of the settled start) from the run folder, and
-the expected reads from benches/macro.expect.json. Prints function_errors always,
-retention_errors, wake_ns and recovery_ns only when the sleep began from the settled rail with
-the pattern stored, and sleep_entry_edges when the header opened.
+the expected reads from the bench's expect file. Prints function_errors when the bench reads
+before sleep, retention_errors, wake_ns and recovery_ns only when the sleep began from the
+settled rail with the pattern stored, and sleep_entry_edges when the bench enters sleep and
+the header opened.
+
+A bench whose expect file gives "start": "operating point" begins in sleep at its DC
+operating point, so its rail is settled by construction and no residual is read; the
+pattern must still be stored there and at the wake.
 """
 import argparse
 import json
@@ -167,18 +172,24 @@ def sleep_entry_edges(waves, entry, supply):
 
 
 def check(waves, flags, expect):
-    for name in ("supply", "pattern_errors_op", "pattern_errors_release", "residual_pct"):
+    pulled = expect.get("start", "pull") == "pull"
+    needed = ["supply", "pattern_errors_op", "pattern_errors_release"] + (["residual_pct"] if pulled else [])
+    for name in needed:
         if name not in flags:
             raise CheckError(f"flags lack {name}")
     supply = flags["supply"]
-    figures = {"function_errors": bit_errors(waves, expect["function"], supply)}
-    edges = sleep_entry_edges(waves, expect["sleep_entry"], supply)
-    if edges is not None:
-        figures["sleep_entry_edges"] = edges
+    figures = {}
+    if expect["function"]:
+        figures["function_errors"] = bit_errors(waves, expect["function"], supply)
+    if expect.get("sleep_entry"):
+        edges = sleep_entry_edges(waves, expect["sleep_entry"], supply)
+        if edges is not None:
+            figures["sleep_entry_edges"] = edges
 
     # the sleep figures stand only on a settled, correctly stored start
-    settled = (flags["pattern_errors_op"] == 0 and flags["pattern_errors_release"] == 0
-               and abs(flags["residual_pct"]) <= RESIDUAL_LIMIT_PCT)
+    settled = flags["pattern_errors_op"] == 0 and flags["pattern_errors_release"] == 0
+    if pulled:
+        settled = settled and abs(flags["residual_pct"]) <= RESIDUAL_LIMIT_PCT
     if settled:
         figures["retention_errors"] = bit_errors(waves, expect["retention"], supply)
         wake = wake_time(waves, expect["wake"], supply)
@@ -191,7 +202,7 @@ def check(waves, flags, expect):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Readback, retention and wake figures of the macro bench.")
+    parser = argparse.ArgumentParser(description="Readback, retention and wake figures of the macro and wake benches.")
     parser.add_argument("--expect", default="benches/macro.expect.json")
     parser.add_argument("--run", default=os.environ.get("SIGNOFF_DIR") or ".")
     args = parser.parse_args(argv)

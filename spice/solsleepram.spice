@@ -118,6 +118,8 @@ xcol15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 
 * retention rail
 xhdr sleep vvdd vdda vdd vss header
-cvvddw vvdd vss 50f
+* estimate: 5 fF for the undrawn run from the header to the first column; the rail across the
+* array is drawn in the columns and comes with their extraction
+cvvddw vvdd vss 5f
 
 .ends solsleepram

@@ -74,6 +74,29 @@ def test_unsettled_or_lost_start_voids_retention_and_wake(tmp_path, flags):
     assert "void" in stderr
 
 
+def test_operating_point_start_needs_no_residual(tmp_path):
+    code, figures, _ = run_check(tmp_path, flags="flags_operating_point.txt", expect="expect_operating_point.json")
+    assert code == 0
+    assert figures["wake_ns"] == pytest.approx(WAKE_NS, abs=0.01)
+    assert figures["recovery_ns"] == pytest.approx(3.1, abs=0.01)
+    assert figures["retention_errors"] == 0
+    assert "function_errors" not in figures and "sleep_entry_edges" not in figures
+
+
+def test_operating_point_start_with_lost_pattern_is_void(tmp_path):
+    code, figures, stderr = run_check(tmp_path, flags="flags_operating_point_lost.txt",
+                                      expect="expect_operating_point.json")
+    assert code == 0
+    assert figures == {}
+    assert "void" in stderr
+
+
+def test_pulled_start_still_needs_its_residual(tmp_path):
+    code, _, stderr = run_check(tmp_path, flags="flags_operating_point.txt")
+    assert code == 1
+    assert "flags lack residual_pct" in stderr
+
+
 @pytest.mark.parametrize("dout, flags, message", [
     ("dout_garbled.txt", "flags.txt", "not a row of numbers"),
     ("dout_short_row.txt", "flags.txt", "columns, expected"),

@@ -125,6 +125,16 @@ def main():
     (FOLDER / "flags_garbled.txt").write_text("supply = 1.8\npattern_errors_op = none\n")
     (FOLDER / "flags_no_residual.txt").write_text("supply = 1.8\npattern_errors_op = 0\npattern_errors_release = 0\n")
 
+    # a wake bench: it starts in sleep at its operating point, so it has no function reads, no
+    # sleep entry and no residual
+    wake_only = expect(stop)
+    wake_only.update({"start": "operating point", "function": [], "sleep_entry": None})
+    (FOLDER / "expect_operating_point.json").write_text(json.dumps(wake_only, indent=1) + "\n")
+    (FOLDER / "flags_operating_point.txt").write_text(
+        f"supply = {SUPPLY}\npattern_errors_op = 0\npattern_errors_release = 0\nrail_v = 1.2\nrail_wake_v = 1.2\n")
+    (FOLDER / "flags_operating_point_lost.txt").write_text(
+        f"supply = {SUPPLY}\npattern_errors_op = 0\npattern_errors_release = 2\nrail_v = 1.2\nrail_wake_v = 1.2\n")
+
 
 if __name__ == "__main__":
     main()
