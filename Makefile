@@ -17,9 +17,9 @@ CORES := $(shell nproc)
 MEMORY_GB := $(shell awk '/MemAvailable/ {print int($$2 / 1048576)}' /proc/meminfo)
 JOBS := $(shell n=$(CORES); m=$$(( $(MEMORY_GB) / 3 )); [ $$m -lt $$n ] && n=$$m; [ $$n -lt 1 ] && n=1; echo $$n)
 
-.PHONY: all build cells rtl model layout macro plots sequencer test pytest signoff crossings characterise datasheet clean
+.PHONY: all build cells rtl model layout wake macro plots sequencer test pytest signoff crossings characterise sense-statistics datasheet clean
 
-all: build macro
+all: build wake
 
 build: cells rtl model layout
 
@@ -58,19 +58,28 @@ $(MODEL): model/solsleepram.sv model/harness.cpp rtl/sleep_sequencer.sv
 		model/solsleepram.sv rtl/sleep_sequencer.sv model/harness.cpp
 
 # signoff sim exits 1 on a missed row as well as on a failed run; a missed row is reported
-# with the table, and only a run that gave no figure stops the build
-MACRO_TABLE := build/signoff/solsleepram.sim.macro/spec/table.md
-# at 27 C alone: the rows that name other temperatures are run at them by make test
-macro: build
-	@status=0; signoff sim signoff/solsleepram.toml macro --corner tt --at temp=27 || status=$$?; \
-	test -s $(MACRO_TABLE) || { echo "make: the macro bench wrote no table" >&2; exit 1; }; \
-	echo; cat $(MACRO_TABLE); \
+# with the table, and only a run that gave no figure stops the build. Both run at 27 C alone:
+# the rows that name other temperatures are run at them by make test
+define bench_table
+	@status=0; signoff sim signoff/solsleepram.toml $(1) --corner tt --at temp=27 || status=$$?; \
+	table=build/signoff/solsleepram.sim.$(1)/spec/table.md; \
+	test -s $$table || { echo "make: the $(1) bench wrote no table" >&2; exit 1; }; \
+	echo; cat $$table; \
 	if [ $$status -ne 0 ]; then \
-		if [ $$status -ne 1 ] || grep -q 'not measured' $(MACRO_TABLE); then \
-			echo "make: the macro bench did not run to its figures" >&2; exit 1; \
+		if [ $$status -ne 1 ] || grep -q 'not measured' $$table; then \
+			echo "make: the $(1) bench did not run to its figures" >&2; exit 1; \
 		fi; \
 		echo "rows marked missed are open items (signoff/pending)"; \
 	fi
+endef
+
+# the whole macro from its sleep operating point through a wake, reading every word
+wake: build
+	$(call bench_table,wake)
+
+# the whole macro's function bench: two patterns, a 1 us sleep, wake and read back
+macro: build
+	$(call bench_table,macro)
 
 # datasheet plots in doc/ from the waveforms of bench runs; a missed row does not stop a plot,
 # and a run that wrote no waveforms fails in its plot script. The macro run that make leaves
@@ -124,6 +133,16 @@ crossings: build
 		echo "$$bench: signoff sim exit $$status"; \
 		cat build/signoff/crossings.sim.$$bench/spec/table.md 2>/dev/null || tail -5 build/crossings/$$bench.log; \
 	done
+
+# the sense amplifier's split and offset over a long mismatch run at ss, 0 C, too long for CI; a
+# sample that misses the row is printed with the table and does not stop the statistics
+SENSE_SAMPLES := 200
+SENSE_RUN := build/sense_statistics
+sense-statistics: build
+	@status=0; signoff sim signoff/solsleepram.toml sense_offset --corner ss --at temp=0 \
+		--samples $(SENSE_SAMPLES) -j $(JOBS) --out $(SENSE_RUN) > $(SENSE_RUN).log 2>&1 || status=$$?; \
+	echo "signoff sim exit $$status"; tail -n 4 $(SENSE_RUN).log
+	$(PYTHON) scripts/sense_statistics.py $(SENSE_RUN)/spec/sense_offset
 
 # the model over supply at every corner, on block runs at each supply, too long for CI; the
 # model bench's row misses here by design, since the whole-macro read is left out

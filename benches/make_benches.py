@@ -268,13 +268,14 @@ def macro_bench():
     for word in range(WORDS):
         host.access(edge, True, word, CHECKER[word])
         edge += PERIOD
-    # din returns to its level at the operating point with the first read, so that the write
-    # drivers' stacked nodes have settled as far as they can by the time the sleep begins
+    # din returns to its level at the operating point once the last write has latched it. The
+    # checkerboard is read back after the sleep, and those reads count in the function figure
+    # as well as in retention; one read before the sleep is the one accepted at the request
     host.launch(edge - PERIOD, **host.data(0))
-    for word in range(WORDS):
-        host.access(edge, False, word)
-        expect["function"].append((edge, CHECKER[word]))
-        edge += PERIOD
+    last_word = WORDS - 1
+    host.access(edge, False, last_word)
+    expect["function"].append((edge, CHECKER[last_word]))
+    edge += PERIOD
 
     # sleep entry: the request is seen at the edge of the last read, which must still reach dout
     request_edge = edge - PERIOD
@@ -303,12 +304,13 @@ def macro_bench():
         host.access(edge, False, word)
         expect["retention"].append((edge, CHECKER[word]))
         edge += PERIOD
+    expect["function"] += expect["retention"]
     host.launch(edge - PERIOD, en=0)
     last = host.clock(restart + 2 * PERIOD, int((edge - restart) / PERIOD) - 1)
     stop = last + PERIOD
 
     nodes = rail_nodes()
-    text = f"""solsleepram macro: write, read, sleep from the settled rail, wake, read back
+    text = f"""solsleepram macro: write and read address-unique words, write a checkerboard, sleep from the settled rail, wake, read back
 {HEADER}
 
 {common()}
