@@ -17,7 +17,7 @@ CORES := $(shell nproc)
 MEMORY_GB := $(shell awk '/MemAvailable/ {print int($$2 / 1048576)}' /proc/meminfo)
 JOBS := $(shell n=$(CORES); m=$$(( $(MEMORY_GB) / 3 )); [ $$m -lt $$n ] && n=$$m; [ $$n -lt 1 ] && n=1; echo $$n)
 
-.PHONY: all build cells rtl model layout macro plots sequencer test pytest signoff crossings characterise datasheet clean
+.PHONY: all build cells rtl model layout macro plots abutment sequencer test pytest signoff crossings characterise datasheet clean
 
 all: build macro
 
@@ -45,6 +45,10 @@ build/layout/column.gds: layout/column.tcl
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $<
 	@test -s $@ || { echo "magic wrote no $@" >&2; exit 1; }
+
+# two and three columns abutted at the pitch, through Magic's full rules
+abutment: build/layout/column.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/abutment.tcl
 
 $(SEQUENCER): rtl/sleep_sequencer.sv
 	@mkdir -p $(@D)

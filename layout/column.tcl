@@ -731,6 +731,18 @@ rect metal1 [expr {$vss_strap - 0.17}] -0.3 [expr {$vss_strap + 0.17}] [expr {$a
 rect metal1 [expr {$vdda_strap - 0.17}] 3.0 [expr {$vdda_strap + 0.17}] [expr {$array_top + 1.66}]
 rect metal1 [expr {$vvdd_strap - 0.17}] 3.0 [expr {$vvdd_strap + 0.17}] [expr {$array_top - 3.0}]
 
+# The right neighbour's vss strap is drawn too, 0.28 um from blb, so that the
+# column's own extraction carries blb's coupling to it. At the pitch the copy
+# coincides with the neighbour's strap, its vias and its rails, and the cell's
+# bounding box reaches 0.44 um past the pitch, so columns are placed by the pitch.
+set edge_strap [expr {$column_width + $vss_strap}]
+for {set pair 0} {$pair <= $rows / 2} {incr pair} {
+    set y [expr {$pair * 2 * $cell_height}]
+    rect metal2 $column_width [expr {$y - 0.15}] [expr {$edge_strap + 0.16}] [expr {$y + 0.15}]
+    via1 $edge_strap $y
+}
+rect metal1 [expr {$edge_strap - 0.17}] -0.3 [expr {$edge_strap + 0.17}] [expr {$array_top + 0.16}]
+
 # precharge above the array, the other blocks below
 getcell column_precharge child 0 0 parent 0 [um $array_top]
 getcell column_write_driver child 0 0 parent 0 0
