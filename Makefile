@@ -8,6 +8,7 @@ CELLS := bitcell precharge write_driver sense_amp dout_latch latch predecoder wl
 COLUMN_LEAVES := bitcell precharge write_driver sense_amp dout_latch
 NETLISTS := $(CELLS:%=build/cells/%.spice) build/cells/column.spice
 SEQUENCER := build/rtl/sleep_sequencer.vvp
+SEQUENCER_CELLS := build/cells/sleep_sequencer.spice
 MODEL := build/model/solsleepram_model
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -25,7 +26,7 @@ build: cells rtl model layout
 
 cells: $(NETLISTS)
 
-rtl: $(SEQUENCER)
+rtl: $(SEQUENCER) $(SEQUENCER_CELLS)
 
 model: $(MODEL)
 
@@ -49,6 +50,11 @@ build/layout/column.gds: layout/column.tcl
 $(SEQUENCER): rtl/sleep_sequencer.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s sleep_sequencer -o $@ $<
+
+# the sequencer as sky130_fd_sc_hd cells, the kit's transistor-level subcircuits, for the analog benches
+$(SEQUENCER_CELLS): rtl/sleep_sequencer.sv scripts/sequencer_cells.py
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/sequencer_cells.py --out $@
 
 # the model's delays are block-run figures known only at run time, and never zero
 $(MODEL): model/solsleepram.sv model/harness.cpp rtl/sleep_sequencer.sv

@@ -213,9 +213,6 @@ vdda vdda 0 {vdda}
 vsupply supply 0 {vdd}"""
 
 COMMON = """.include $ROOT/spice/solsleepram.spice
-* the compiled sequencer; 300 ps stands for a flop's clock-to-output delay, and keeps
-* every output of the co-simulation within the time step that saw its clock edge
-.model sleep_sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sleep_sequencer.vvp"] delay=300p
 
 * the macro's two supply pins from separate sources; the host and the next stages on a third
 {supplies}
@@ -232,10 +229,7 @@ cw in vss 10f
 cready ready 0 10f
 """
 
-# trtol 1 (ngspice's own choice with XSPICE parts present) holds every timing figure within 1% of
-# a run with a 25 ps step limit; trtol 7 read 5% slow (doc/design_notes.rst)
 CONTROL = """set num_threads=1
-set xtrtol=1
 set wr_singlescale
 set wr_vecnames
 option klu

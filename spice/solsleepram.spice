@@ -1,5 +1,5 @@
 * solsleepram: 16 x 16 6T SRAM macro with a clamped retention rail
-* the testbench supplies the model card sleep_sequencer (d_cosim of the compiled sequencer)
+* the configuration's [spice] include supplies sleep_sequencer (build/cells/sleep_sequencer.spice) and its cells
 
 .include row_decoder.spice
 .include column.spice
@@ -9,19 +9,9 @@
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 + sleep_req rst_n ready vdda vdd vss
 
-* sleep sequencer through its logic bridges
-* the Icarus shim gives 0 on its outputs at t=0 and in an operating point, so the
-* asynchronous reset state of the RTL is applied here as well
-aseq_in [clk rst_n sleep_req] [seq_clk seq_rst_n seq_req] seq_adc
-aseq [seq_clk seq_rst_n seq_req] [seq_sleep_q seq_iso_q seq_ready_q] sleep_sequencer
-aseq_rs [seq_sleep_q ~seq_rst_n] seq_sleep_d seq_or
-aseq_ri [seq_iso_q ~seq_rst_n] seq_iso_d seq_or
-aseq_rr [seq_ready_q seq_rst_n] seq_ready_d seq_and
-aseq_out [seq_sleep_d seq_iso_d seq_ready_d] [seq_sleep seq_iso seq_ready] seq_dac
-.model seq_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
-.model seq_or d_or(rise_delay=10p fall_delay=10p input_load=1f)
-.model seq_and d_and(rise_delay=10p fall_delay=10p input_load=1f)
-.model seq_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=50p t_fall=50p)
+* sleep sequencer: its synthesised sky130_fd_sc_hd cells at transistor level; rst_n low
+* resets it to sleep (sleep and iso high, ready low)
+xseq clk rst_n sleep_req seq_sleep seq_iso seq_ready vdd vss sleep_sequencer
 
 * sequencer output buffers
 xsb1 seq_sleep sleep_n vdd vss rd_inv
