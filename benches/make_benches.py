@@ -230,11 +230,14 @@ cw in vss 10f
 cready ready 0 10f
 """
 
+# the direct Newton iteration from the nodesets never converges for the whole macro in sleep and
+# spent minutes a run before gmin stepping took over, so the operating point starts with gmin
+# stepping; the .ic on every cell's 0 node holds the pattern through it
 CONTROL = """set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option klu
-option itl1=400"""
+option noopiter"""
 
 
 def common(supplies=STEADY_SUPPLIES):
