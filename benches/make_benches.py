@@ -724,7 +724,9 @@ def startup_bench():
     """Power-down to 0 V, supply ramp up with reset low and the clock stopped, then wake, write and read."""
     down, off_end, ramp = 5.0, 2000.0, 10000.0
     on = off_end + ramp
-    # the rail's time constant at ss, 0 C is about 54 us (doc/design_notes.rst): wait 7 of them
+    # the rail's time constant at ss, 0 C is about 54 us (doc/design_notes.rst): wait 7 of them.
+    # The 1 us step limit moved the rail's distance at ss by 0.65% of itself against 100 ns,
+    # and halving it by 0.18%
     check = on + 400000.0
     host = Host()
     edge = wake(host, check + 5.0)
@@ -756,7 +758,7 @@ def startup_bench():
 .control
 {CONTROL}
 save v(supply) v(xmac.vvdd) v(vdda) {dout_probes()}
-tran 1n {stop:.1f}n 0 100n
+tran 1n {stop:.1f}n 0 1u
 let supply = v(supply)[0]
 meas tran rail_op_v find v(xmac.vvdd) at=1n
 meas tran off_rail_v find v(xmac.vvdd) at={off_end:.1f}n
