@@ -1,16 +1,8 @@
 #!/usr/bin/env python3
-"""Synthesises the sleep sequencer to sky130_fd_sc_hd cells and types their transistor-level subcircuit.
+"""Maps the sleep sequencer to sky130_fd_sc_hd cells and types them as the kit's transistor-level subcircuits.
 
-Yosys maps rtl/sleep_sequencer.sv with the kit's typical Liberty (synth, dfflibmap, abc,
-opt_clean) and writes the mapped netlist. Each mapped cell then becomes an X instance of the
-kit's own SPICE subcircuit, its pins connected by name from the subcircuit's .subckt line
-(Yosys's write_spice puts them in the wrong order), with VGND and VNB on vss and VPWR and VPB
-on vdd. The mapped flops must reset (rst_n low) to the RTL's SLEEP state.
-
-    python3 scripts/sequencer_cells.py [--out build/cells/sleep_sequencer.spice]
-
-Exits non-zero, with the reason, on a cell that the kit does not have, a pin left
-unconnected, a net that is not declared or that nothing drives, or a wrong reset state.
+Yosys's write_spice lists a cell's pins out of the subcircuit's order, so the mapped netlist is
+connected here by pin name. Run by make rtl.
 """
 import argparse
 import os
@@ -297,6 +289,9 @@ def generate(module, spice, liberty):
     for port in PORTS:
         if module.ranges.get(port) is not None:
             raise GenerateError(f"port {port} is a vector")
+        wanted = "output" if port in RESET_STATE else "input"
+        if module.directions.get(port) != wanted:
+            raise GenerateError(f"port {port} is {module.directions.get(port)}, not {wanted}")
 
     nets = Nets()
     for lhs, rhs in module.assigns:
@@ -313,10 +308,10 @@ def generate(module, spice, liberty):
     for port in PORTS:
         nets.find((port, None))
 
-    # one node a joined set: a port's own name, else the supply of a constant, else the first bit's name
+    # a joined set is named for its constant's supply, else for its port, else for its first bit; a
+    # second port in the set hangs on the first through a 0 V source
     node, ties = {}, []
     for group in nets.groups():
-        # the supply first, so that a port tied to a constant hangs on it through a 0 V source
         fixed = sorted({bit_name(bit) for bit in group if bit in ("0", "1") or bit[0] in PORTS},
                        key=lambda name: (name not in ("vdd", "vss"), name))
         if "vdd" in fixed and "vss" in fixed:
@@ -447,6 +442,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except GenerateError as error:
+    except (GenerateError, OSError) as error:
         print(f"sequencer_cells: {error}", file=sys.stderr)
         sys.exit(1)
