@@ -18,9 +18,9 @@ CORES := $(shell nproc)
 MEMORY_GB := $(shell awk '/MemAvailable/ {print int($$2 / 1048576)}' /proc/meminfo)
 JOBS := $(shell n=$(CORES); m=$$(( $(MEMORY_GB) / 3 )); [ $$m -lt $$n ] && n=$$m; [ $$n -lt 1 ] && n=1; echo $$n)
 
-.PHONY: all build cells rtl model layout wake macro plots abutment sequencer test pytest signoff crossings characterise sense-statistics datasheet clean
+.PHONY: all build cells rtl model layout read wake macro plots abutment sequencer test pytest signoff crossings characterise sense-statistics datasheet clean
 
-all: build wake
+all: build read
 
 build: cells rtl model layout
 
@@ -82,6 +82,10 @@ define bench_table
 		echo "rows marked missed are open items (signoff/pending)"; \
 	fi
 endef
+
+# the whole macro writes two words and reads them back, the read access bench
+read: build
+	$(call bench_table,read)
 
 # the whole macro from its sleep operating point through a wake, reading every word
 wake: build

@@ -240,6 +240,11 @@ option klu
 option noopiter"""
 
 
+# benches that print a time integrate at trtol 1: at ngspice's default of 7 the read access at ss
+# read 3.9% slow, and halving the step limit did not show it, since the limit never bound
+TIMING = "option trtol=1"
+
+
 def common(supplies=STEADY_SUPPLIES):
     loads = "\n".join(f"xload{b} dout{b} doutb{b} supply 0 next_stage" for b in range(BITS))
     return COMMON.format(supplies=supplies, macro=MACRO_PORTS, loads=loads)
@@ -399,6 +404,7 @@ def wake_bench():
 
 .control
 {CONTROL}
+{TIMING}
 save v(supply) clk sleep_req ready v(xmac.sleep) {dout_probes()} i(vdda) i(vdd) v(xmac.vvdd) v(xmac.xcol0.bl) v(xmac.xcol0.blb)
 save {" ".join(f"v(xmac.xcol{b}.q{w})" for w in range(WORDS) for b in range(BITS))}
 tran 0.2n {stop:.1f}n 0 2n
@@ -543,6 +549,7 @@ def read_bench():
 
 .control
 {CONTROL}
+{TIMING}
 save clk v(supply) {dout_probes()} {inner}
 tran 0.2n {stop:.1f}n 0 2n
 let half = 0.5 * v(supply)[0]
