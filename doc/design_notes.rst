@@ -482,6 +482,95 @@ Sequencer power
    no margin, so the remedy lies in the macro's own power as well. The case is on the
    pending list.
 
+Sequencer, read path and CI time
+--------------------------------
+
+Figures in this section are from ``signoff sim`` runs of one bench at one corner on a
+machine shared with other runs, unless a run of the table at the top is named. CPU times
+are the user time of the whole ``signoff sim``, and moved by up to about 20% with the load.
+
+Sequencer at transistor level (F16)
+   ``scripts/sequencer_cells.py`` (``make rtl``) maps ``rtl/sleep_sequencer.sv`` with Yosys
+   and the kit's typical Liberty to eight ``sky130_fd_sc_hd`` cells (two ``dfstp_1`` for
+   ``sleep`` and ``iso``, one ``dfrtp_1`` for ``ready``, and ``clkinv_1``, ``mux2i_1``,
+   ``nand2_1``, ``a211oi_1`` and ``o21ai_0``) and types them as the kit's transistor-level
+   subcircuits, connected by pin name. It checks from the Liberty that ``rst_n`` low alone
+   puts every flop in the sleep state. Every analog bench now simulates these cells, and no
+   XSPICE device is left. Against the co-simulated RTL, at tt the ``read`` bench read
+   1.2232 and 1.2641 ns at 0 and 85 C (1.1866 and 1.2240 ns before) and ``power`` 1.005 mW
+   (0.989 mW), both at ngspice's default tolerance; the three flops' clock adds about 15 uW
+   on ``vdd``. At ``trtol=1`` the read moved by 0.2% at most, so the rest of the difference
+   is the tolerance (below). The ``macro`` bench at tt read the same rows, with the wake
+   recovery at 1.487 ns against 1.548 ns.
+
+Time-step tolerance without XSPICE
+   With the bridges gone ngspice no longer lowers ``trtol`` to 1. At its default of 7 the
+   ``read`` bench at ss read 1.8680 and 1.8107 ns at 0 and 85 C, against 1.7942 and
+   1.7669 ns at ``trtol=1`` and 1.7972 and 1.7675 ns at the default with a 50 ps step limit,
+   so the default reads 3.9% slow. Halving the 2 ns step limit moved nothing at either
+   tolerance, because the limit never binds there, so the halving test alone cannot see
+   this error. The benches that print a time (``read``, ``wake``) therefore set
+   ``trtol=1``; the others keep the default, at which ``power`` at tt moved by 0.3%
+   (1.00537 against 1.00246 mW).
+
+Operating point by gmin stepping
+   Every whole-macro bench set ``itl1=400`` so that the direct Newton iteration could reach
+   the operating point from the nodesets. Since the cells are held by ``.ic`` it never
+   converged, and its 400 iterations cost minutes before dynamic gmin stepping took over
+   and converged in about 90. The benches now set ``noopiter`` and start with gmin
+   stepping. The ``wake`` bench at ss, 0 C took 401 s against 164 s and printed the same
+   figures to every digit (rail 1.01963 V, in-rush 1.33991 mA, wake 16.68 ns, recovery
+   2.55 ns), and ``power`` at tt read 1.02491 mW both ways.
+
+Wake bench
+   The ``wake`` row now comes from a bench of its own, which starts in sleep at its DC
+   operating point with the checkerboard stored, so the rail is settled by construction.
+   The clock restarts two cycles before the request, which falls 0.2 ns after an edge, and
+   the read held from before the sleep is accepted at E2, after which every word is read.
+   ``scripts/macro_check.py`` reads its waveforms as it does the ``macro`` bench's, with no
+   residual to check. At ss, 0 C it read 16.68 ns and a recovery of 2.55 ns with the
+   sequencer as cells, against 16.61 and 2.45 ns with the co-simulated RTL, and an in-rush
+   of 1.34 mA on ``vdda`` and 0.51 mA on ``vdd``.
+
+Setup time (F11)
+   The ``setup`` bench writes words 4, 5, 11 and 10 and reads them back, with every input
+   launched 1 ns before the edge that takes it. It read no wrong bit at ss at 0, 27 and
+   85 C with the co-simulated sequencer. The ports' setup time is stated as 1 ns.
+
+Decoder-alias fault
+   The alias leaves word 5 unselected. The ``hold`` bench, which writes and reads word 5,
+   read 8 wrong bits at ss with the patch (130 s), so the fault is aimed at ``hold`` in
+   place of ``function_tt``, which reran the whole ``macro`` bench.
+
+Sense-chain fault
+   With ``sae`` taken from the clock, the column configuration's ``sense_offset`` bench at
+   ss read a margin of -1.39 mV and one wrong read (``signoff sim signoff/column.toml``),
+   so the fault is aimed at that row, three one-column runs, in place of two whole-macro
+   ``read`` runs.
+
+Neighbour coupling (F12)
+   The column cell now carries a copy of its right neighbour's ``vss`` strap at its edge,
+   with its vias and rail stubs, which coincides with the neighbour's own strap at the
+   pitch. Against the middle column of an extracted three-column tile, the single column's
+   ``blb`` reads 14.426 fF against 14.545 fF (11.685 fF before), ``bl`` 13.780 against
+   13.759 fF, ``cut`` and ``wen_b`` within 1.1%, the wordlines 2.9% and ``sae`` and
+   ``pre_b`` about 6.5% heavy, which was so before as well. The ``sense_offset`` rows at
+   ss with 30 samples read a smallest margin of 84.00 mV at 0 C and 170.34 mV at 85 C,
+   against 90.81 and 185.63 mV before. The wider ``blb`` raised ``power`` at tt from 1.005
+   to 1.025 mW.
+
+Start-up step limit
+   The ``startup`` bench held a 100 ns step limit through its 400 us wait. At ss it read a
+   rail distance of 3.980% with it (222 s), 4.006% with 1 us (103 s) and 3.999% with
+   0.5 us (110 s), so the limit is now 1 us.
+
+Shorter macro bench
+   The ``macro`` bench no longer reads the checkerboard back before the sleep. One read,
+   accepted at the request's edge, still checks the drain, and the sixteen reads after the
+   wake count in ``function_errors`` as well as in ``retention_errors``. ``din`` returns to
+   its operating-point level right after the last write. At tt, 27 C every row was met,
+   with a bitline residual of 2.13% (1.16% before) and a run of 509 s.
+
 Crossings
 ---------
 

@@ -216,14 +216,21 @@ bits, and the case passes.
 
 `layout/column.tcl` draws the column in Magic from the kit's device generators: 16
 bitcells mirrored in pairs with their n-well tied to `vdda` through a tap column, the
-precharge-equalizer above the array, and the write driver, sense amplifier (its latch pair
-as a common-centroid cross-quad) and output latch below it. The column is 4.4 um wide and
-covers 423.05 um². Its ports are labelled on metal2 (`vdd`, the controls, `d`, `db`,
-`dout`) and metal1 (`vss`, `vdda`, `vvdd`) in the top cell, and the wordlines and the
-shared controls run across its full width, so that columns abut. `signoff/column.toml`
-holds its DRC (Magic and the KLayout deck), LVS against `build/cells/column.spice`, the
-capacitance extraction, and the `sense_offset` bench on the extracted column at tt, ss and
-ff.
+precharge-equalizer above the array, and the write driver, sense amplifier and output
+latch below it. The sense amplifier's nfet latch pair is a common-centroid cross-quad; its
+two pfets sit side by side. The column's pitch is 4.4 um and its height 94.01 um, so it
+takes 413.6 um² in the array, of which the tap column is 1.6 um of the pitch. Its ports
+are labelled on metal2 (`vdd`, the controls, `d`, `db`, `dout`) and metal1 (`vss`,
+`vdda`, `vvdd`) in the top cell, and the wordlines and the shared controls run across its
+full width, so that columns abut. The cell also carries a copy of its right neighbour's
+`vss` strap, 0.28 um from `blb`, which coincides with the neighbour's own strap when
+columns abut at the pitch, so the single column's extraction carries the coupling that
+the array gives `blb` (14.43 fF against 14.55 fF for the middle column of an extracted
+three-column tile). Its bounding box therefore reaches 0.44 um past the pitch, and columns
+are placed by the pitch. `make abutment` checks two and three abutted columns with Magic's
+full rules. `signoff/column.toml` holds its DRC (Magic and the KLayout deck), LVS against
+`build/cells/column.spice`, the capacitance extraction, and the `sense_offset` bench on
+the extracted column at tt, ss and ff.
 
 ## Building and testing
 
