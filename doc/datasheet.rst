@@ -80,8 +80,9 @@ pin            direction function
 ============================== ===========================================================
 input timing, all but ``clk``  value
 ============================== ===========================================================
-setup before the rising edge   4.5 ns, as every bench launches the inputs; no shorter
-                               setup was searched
+setup before the rising edge   1 ns (rows ``setup`` at ss, 0 C and 85 C, and
+                               ``setup_fast`` at ff, 0 wrong bits); no shorter setup
+                               was searched
 hold after the rising edge     0 ns: an input may change at the clock's 50% point (row
                                ``hold``, 0 wrong bits at ss and ff)
 ============================== ===========================================================
@@ -269,7 +270,7 @@ Not yet verified
   estimates; only the column is drawn and extracted, and for capacitance only.
 * ``vdd`` above ``vdda`` was not simulated; the benches put ``vdd`` 0.1 V below ``vdda``
   at ff only.
-* No shorter input setup than 4.5 ns was searched.
+* No shorter input setup than 1 ns was searched.
 * The macro's power with its sequencer misses 1 mW (above).
 * The routed sequencer's gate-level netlist does not stand in the ngspice benches.
 * The sleep ratio at ss, 1.62 V, 0 C with low wire RC, outside the specification's corner

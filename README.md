@@ -138,7 +138,7 @@ and took 250 CPU-minutes.
 
 | input timing, all inputs but `clk` | value |
 |---|---|
-| setup before the rising edge | 4.5 ns, as every bench launches the inputs (no shorter setup was searched) |
+| setup before the rising edge | 1 ns: the `setup` bench launches every input 1 ns before its edge (rows `setup` at ss, 0 and 85 C, and `setup_fast` at ff; no shorter setup was searched) |
 | hold after the rising edge | 0 ns: an input may change at the clock's 50% point |
 
 All inputs but `clk` pass transparent-low latches that close at the rising edge and open
