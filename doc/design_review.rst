@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by working concrete cases through it by hand, and
 a second reading of the plan and the specification added five cases (R1 to R5). No
 simulation was run in either review. The first cut was then reviewed against the
-specification with short simulations at single corners, which found F1 to F8. The table
+specification with short simulations at single corners, which found F1 to F8, and the
+signed-off macro was reviewed the same way, which found F9 to F16. The table
 keeps each finding, the fix taken, and the bench or test that now covers it. Bench names refer to
 ``signoff/solsleepram.toml``; the figures of the runs are in the README and in
 :doc:`design_notes`.
@@ -179,7 +180,8 @@ keeps each finding, the fix taken, and the bench or test that now covers it. Ben
    * - F4
      - Timing figures moved by 6% with the time step.
      - medium
-     - Every bench sets ``xtrtol=1`` with a 2 ns step limit; halving the limit moved read
+     - The benches that print a time run at ``trtol=1`` with a 2 ns step limit (first with
+       ``xtrtol=1``, while XSPICE bridges were in the circuit); halving the limit moved read
        access by 0.56% and the wake and power figures by nothing (design notes).
      - recorded comparison for ``read``, ``macro`` and ``power``
    * - F5
@@ -209,3 +211,62 @@ keeps each finding, the fix taken, and the bench or test that now covers it. Ben
      - Two long, weak pfets hold both latch nodes high in sleep, at the precharge level.
        The ``sleep`` bench prints the sense path's ``vdd`` current from a replica column.
      - ``sleep`` at ff
+   * - F9
+     - A read swung the low bitline almost to the rail (tt, 85 C: 1.80 V to 0.29 V, with
+       421 mV of split already at ``sae``), because the read wordline stayed above 50% for
+       about 0.33 ns after ``sae``.
+     - high
+     - FIX_F9
+     - ``read`` (``read_swing_mv`` printed at every corner it runs), ``power`` at tt
+   * - F10
+     - From the sense latch's decision to ``dout`` at 50% took 0.815 ns of the 1.80 ns
+       read access at ss, 0 C, through the ``rd`` inverter, the set gate and both latch
+       nodes.
+     - medium
+     - FIX_F10
+     - ``read_access`` on the extracted column at ss, 0 and 85 C, and the stretch row
+       ``read_access_fast`` (1.5 ns)
+   * - F11
+     - No setup time was characterised; the port table stated the 4.5 ns that every bench
+       happened to give.
+     - medium
+     - The ``setup`` bench launches every input 1 ns before the edge that takes it, with
+       the latch clock spines' estimates, and writes and reads four words back to back.
+       The port table states 1 ns of setup and 0 ns of hold.
+     - ``setup`` at ss, 0 and 85 C, ``setup_fast`` at ff
+   * - F12
+     - The single column's extraction lacked the 2.87 fF from ``blb`` to the next column's
+       ``vss`` strap, which cost 6.8 mV of the worst sense margin.
+     - medium
+     - The column cell carries a copy of its right neighbour's strap, which coincides with
+       the neighbour's own at the pitch, so the extraction that every bench simulates has
+       the coupling (``blb`` within 0.8% of the middle column of a three-column tile).
+       ``make abutment`` checks two and three abutted columns.
+     - ``sense_margin``, ``read_access`` on the extracted column; ``signoff/column.toml``
+   * - F13
+     - The 50 mV ``sense_margin`` limit was argued from the offset alone, while the split at
+       ``sae`` spreads about twice as much, and 30 samples cannot show a margin for many
+       macros.
+     - high
+     - FIX_F13
+     - ``make sense-statistics`` (200 samples at ss, 0 C, outside CI), recorded in the
+       design notes; ``sense_margin`` in CI
+   * - F14
+     - The documents called the whole sense latch a cross-quad, and stated an area with the
+       n-well overhang.
+     - low
+     - The text now says that only the nfet pair is a cross-quad and gives the area at the
+       pitch, 413.6 um².
+     - ``signoff/column.toml`` (DRC, LVS), README and datasheet
+   * - F15
+     - The macro netlist kept a 50 fF estimate on ``vvdd`` although the extraction already
+       carries 17.7 fF a column.
+     - low
+     - The estimate is 5 fF, for the undrawn run from the header to the first column.
+     - ``wake_recovery``, ``settled_start``
+   * - F16
+     - The ``power`` row did not count the sequencer, which the benches co-simulated as RTL.
+     - medium
+     - The sequencer's synthesised ``sky130_fd_sc_hd`` cells are simulated at transistor
+       level in every analog bench, and no XSPICE device is left.
+     - ``power`` at tt
