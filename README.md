@@ -234,18 +234,21 @@ the extracted column at tt, ss and ff.
 
 ## Building and testing
 
-    make              # netlists the leaf schematics, draws the column, compiles the sequencer and the model, runs the macro bench at tt
+    make              # netlists the leaf schematics, draws the column, maps the sequencer to cells, compiles the model, runs the read bench at tt
     make test         # pytest, then signoff run on every configuration in signoff/
+    make wake         # the wake bench at tt, 27 C (make macro likewise runs the macro bench)
     make layout       # only the column's GDS, in build/layout/
+    make abutment     # two and three columns abutted at the pitch, through Magic's full DRC rules
     make model        # only the behavioural model and its Verilator harness, in build/model/
     make plots        # the datasheet's waveform, rail and butterfly plots in doc/, from bench runs
     make characterise # the model's tables over supply at every corner, doc/model_table.rst and doc/model_supply.png
     make sequencer    # the sequencer's reset test, and its bench on each parameter case in tests/cases/model/
     make crossings    # the benches at the corners beside the specification's, once, outside CI
+    make sense-statistics # sense_offset with 200 mismatch samples at ss, 0 C, and its split and offset spreads, outside CI
     make datasheet    # after make test: the datasheet's tables per corner, from that sign-off run
 
-The build needs xschem, Magic, Netgen, KLayout, Icarus Verilog, Verilator, ngspice with its
-Icarus shim, OpenROAD with Yosys and the OpenROAD flow scripts (`$FLOW_HOME`, default
+The build needs xschem, Magic, Netgen, KLayout, Icarus Verilog, Verilator, ngspice, OpenROAD
+with Yosys and the OpenROAD flow scripts (`$FLOW_HOME`, default
 `/opt/orfs/flow`) for the sequencer's flow, Python 3 with numpy and pytest (and matplotlib
 for the plots), and the SKY130 PDK under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run`
 installs what is missing, then runs `make` and `make test`.
@@ -265,11 +268,14 @@ listed with their reasons in `signoff/pending`, and `signoff run` then ends in
 | `spice/` | column, row decoder and macro netlists above the leaves |
 | `layout/column.tcl` | the drawn column, in Magic Tcl |
 | `rtl/sleep_sequencer.sv` | sleep and wake sequencer |
+| `scripts/sequencer_cells.py` | maps the sequencer to `sky130_fd_sc_hd` cells with Yosys and types them as the kit's transistor-level subcircuits, `build/cells/sleep_sequencer.spice`, for the analog benches |
 | `model/solsleepram.sv`, `model/harness.cpp` | behavioural model of the macro and its Verilator harness |
 | `flow/sequencer/`, `scripts/sequencer_flow.sh` | the sequencer's OpenROAD flow configuration and constraints, and the script that runs and times it |
 | `benches/` | ngspice benches; the macro benches and `hold_snm` are generated with their expected reads by `benches/make_benches.py`, the others are written by hand |
-| `scripts/snm.py`, `scripts/macro_check.py` | butterfly SNM, and the macro bench's readback, wake and sleep-entry figures |
+| `scripts/snm.py`, `scripts/macro_check.py` | butterfly SNM, and the macro and wake benches' readback, wake and sleep-entry figures |
 | `scripts/op_check.py` | voids a bench run whose operating point came from ngspice's transient fallback |
+| `scripts/sense_statistics.py` | the split and offset spreads of a long `sense_offset` mismatch run |
+| `layout/abutment.tcl` | Magic's full DRC of two and three abutted columns |
 | `scripts/model_bench.py`, `scripts/characterise.py` | the model bench's block runs, model run and transistor read, and the model's supply tables |
 | `scripts/plot_*.py`, `scripts/waves.py` | the datasheet's plots, from bench runs and the GDS |
 | `scripts/datasheet_figures.py` | types the datasheet's tables of figures per corner from a sign-off run |
