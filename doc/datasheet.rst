@@ -247,8 +247,14 @@ layout is timed with its extracted parasitics, one corner a session, at 5.0 ns w
 early and late derate on cells and nets. The block is 40 um by 40 um with 20 standard
 cells (3 flops, 6 gates, 5 port buffers, 3 hold-delay cells and 3 clock buffers). The
 flow's figures are in the table above (rows ``sequencer_*``). The slacks use the flow's own
-nominal parasitic extraction at both corners. The ngspice benches co-simulate the RTL, not
-the routed netlist.
+nominal parasitic extraction at both corners.
+
+The ngspice benches simulate the sequencer as transistors: ``scripts/sequencer_cells.py``
+maps the RTL with Yosys and the kit's typical Liberty to eight ``sky130_fd_sc_hd`` cells
+(three flops and five gates) and instantiates the kit's transistor-level subcircuits of
+those cells, so the ``power`` row counts its clock and switching. That mapped netlist is
+not the routed one, which adds port buffers, hold-delay cells and a clock tree, and carries
+no wire load.
 
 Layout
 ------
@@ -272,7 +278,8 @@ Not yet verified
   at ff only.
 * No shorter input setup than 1 ns was searched.
 * The macro's power with its sequencer misses 1 mW (above).
-* The routed sequencer's gate-level netlist does not stand in the ngspice benches.
+* The ngspice benches simulate the sequencer's mapped cells, not its routed netlist with
+  port buffers, hold-delay cells, clock tree and wire.
 * The sleep ratio at ss, 1.62 V, 0 C with low wire RC, outside the specification's corner
   for that row, reads 41.8% (``make crossings``).
 * CI takes more CPU time than the specification's budget (``signoff/pending``).
