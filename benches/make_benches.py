@@ -538,6 +538,20 @@ def read_bench():
             name = f"t_{label}_{bit}"
             names[label].append(name)
             measures.append(latest(name, f"v(dout{bit})=$&half {direction}=1", at - 1.0))
+
+    # bitline of column 0 in the two measured reads: the split at sae and how far the low line
+    # falls in the high phase, before cut falls and the latch's low node shares its charge with it
+    for label, (at, _, data), low in (("rise", reads[1], "blb"), ("fall", reads[2], "bl")):
+        sign = "" if data else "-"
+        measures += [f"meas tran split_{label} find bitline_split when v(xmac.sae)=$&half rise=1 td={at:.3f}n",
+                     f"let split_{label}_mv = {sign}1e3 * split_{label}",
+                     f"meas tran low_{label} min v(xmac.xcol0.{low}) from={at:.3f}n to={at + PERIOD / 2:.3f}n",
+                     f"let swing_{label}_mv = 1e3 * (vdda - low_{label})"]
+    measures += ["let sae_split_mv = split_rise_mv",
+                 "if split_fall_mv < sae_split_mv", "  let sae_split_mv = split_fall_mv", "end",
+                 "let read_swing_mv = swing_rise_mv",
+                 "if swing_fall_mv > read_swing_mv", "  let read_swing_mv = swing_fall_mv", "end"]
+
     # the read of high_word sets access_ns at ss, 0 C; its waveforms are drawn in doc/read_waveform.png
     inner = f"v(xmac.wl{high_word}) v(xmac.xcol0.bl) v(xmac.xcol0.blb) v(xmac.sae)"
     text = f"""solsleepram read access: two reads of opposite data, clock edge to the slowest dout bit
@@ -550,10 +564,12 @@ def read_bench():
 .control
 {CONTROL}
 {TIMING}
-save clk v(supply) {dout_probes()} {inner}
+save clk v(supply) v(vdda) {dout_probes()} {inner}
 tran 0.2n {stop:.1f}n 0 2n
 let half = 0.5 * v(supply)[0]
 let supply = v(supply)[0]
+let vdda = v(vdda)[0]
+let bitline_split = v(xmac.xcol0.bl) - v(xmac.xcol0.blb)
 {chr(10).join(measures)}
 {slowest(names["rise"], "last_rise")}
 {slowest(names["fall"], "last_fall")}
@@ -566,7 +582,7 @@ end
 {read_checks([(at, data) for at, _, data in reads], "read_errors")}
 echo "read_errors = $&read_errors"
 if read_errors = 0
-{echo(["access_rise_ns", "access_fall_ns", "access_ns"])}
+{echo(["access_rise_ns", "access_fall_ns", "access_ns", "sae_split_mv", "read_swing_mv"])}
 end
 wrdata read_waves.txt clk {inner} v(dout0)
 .endc

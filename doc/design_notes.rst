@@ -564,6 +564,46 @@ Start-up step limit
    rail distance of 3.980% with it (222 s), 4.006% with 1 us (103 s) and 3.999% with
    0.5 us (110 s), so the limit is now 1 us.
 
+Read wordline end (F9)
+   A read's wordline stayed above 50% for about 0.33 ns after ``sae``, so the cell took the
+   low bitline almost to ground. The wordline drivers' output pfets now take their source
+   from one 12 um pfet header, and each driver has a 1 um pull-down on ``wloff``, an
+   inverter on ``sae_b`` beside the ``sae`` inverter. When ``sae`` rises the header opens
+   and the selected wordline falls, while ``cut`` keeps rising with ``sae``. The output
+   pfet grew from 2 to 3 um to make up for the header's drop, and the sense chain's
+   pull-down from L = 1.0 to 0.7 um, since the wordline now rises sooner against ``sae``.
+   A write's wordline still ends with ``wlen``, because ``sae`` fires only on a read.
+
+   The ``read`` bench prints ``sae_split_mv``, the smaller split at ``sae`` 50% of its two
+   reads, and ``read_swing_mv``, the larger fall of the low bitline below ``vdda`` in the
+   high phase. ``signoff sim`` of ``read``, ``power``, ``sense_offset`` and ``hold``:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Access
+        - Split at ``sae``
+        - Read swing
+      * - tt, 27 C
+        - 1.1887 ns
+        - 295.8 mV
+        - 457.6 mV
+      * - ss, 0 C
+        - 1.7787 ns
+        - 155.7 mV
+        - 186.2 mV
+      * - ss, 85 C
+        - 1.7406 ns
+        - 252.8 mV
+        - 388.3 mV
+
+   At tt the swing is about 1.5 times the split at ``sae``, against a swing of about 1.5 V
+   before. ``power`` at tt read 0.9670 mW (0.361 mA on ``vdd``, 0.176 mA on ``vdda``)
+   against 1.0249 mW, with the sequencer's cells. The smallest ``sense_margin`` of 30
+   samples at ss, 0 C read 84.41 mV (84.00 mV before), with no wrong read, and ``hold`` at
+   ss and ff read no wrong bit.
+
 Shorter macro bench
    The ``macro`` bench no longer reads the checkerboard back before the sleep. One read,
    accepted at the request's edge, still checks the drain, and the sixteen reads after the

@@ -216,7 +216,10 @@ keeps each finding, the fix taken, and the bench or test that now covers it. Ben
        421 mV of split already at ``sae``), because the read wordline stayed above 50% for
        about 0.33 ns after ``sae``.
      - high
-     - FIX_F9
+     - ``wloff`` rises from ``sae_b`` one stage after it, beside ``sae``. It opens a 12 um
+       pfet header shared by the wordline drivers' output pfets and pulls the selected
+       wordline down through a 1 um nfet in each driver. ``cut`` still rises with ``sae``.
+       The read swing at tt fell to 458 mV with 296 mV of split at ``sae``.
      - ``read`` (``read_swing_mv`` printed at every corner it runs), ``power`` at tt
    * - F10
      - From the sense latch's decision to ``dout`` at 50% took 0.815 ns of the 1.80 ns

@@ -105,24 +105,30 @@ xpre pre_on sleep_b pre_b vdda vss rd_nand2 wn=2 wp=2
 * the array is drawn in the columns and comes with their extraction
 cprew pre_b vss 5f
 
+* read end: wloff rises with sae from the same sae_b, opens the wordline drivers' shared header
+* and pulls the selected wordline down; a write's wordline still ends with wlen
+xoff sae_b wloff vdd vss rd_inv wn=0.42 wp=4
+* 12 um, because only the selected row's driver draws through it
+xmwlhead wlvdd wloff vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
 * predecode and wordline drivers
 xpdlo a0 a0b a1 a1b plo0 plo1 plo2 plo3 vdd vss predecoder
 xpdhi a2 a2b a3 a3b phi0 phi1 phi2 phi3 vdd vss predecoder
-xwl0 plo0 phi0 wlen wl0 vdd vss wl_driver
-xwl1 plo1 phi0 wlen wl1 vdd vss wl_driver
-xwl2 plo2 phi0 wlen wl2 vdd vss wl_driver
-xwl3 plo3 phi0 wlen wl3 vdd vss wl_driver
-xwl4 plo0 phi1 wlen wl4 vdd vss wl_driver
-xwl5 plo1 phi1 wlen wl5 vdd vss wl_driver
-xwl6 plo2 phi1 wlen wl6 vdd vss wl_driver
-xwl7 plo3 phi1 wlen wl7 vdd vss wl_driver
-xwl8 plo0 phi2 wlen wl8 vdd vss wl_driver
-xwl9 plo1 phi2 wlen wl9 vdd vss wl_driver
-xwl10 plo2 phi2 wlen wl10 vdd vss wl_driver
-xwl11 plo3 phi2 wlen wl11 vdd vss wl_driver
-xwl12 plo0 phi3 wlen wl12 vdd vss wl_driver
-xwl13 plo1 phi3 wlen wl13 vdd vss wl_driver
-xwl14 plo2 phi3 wlen wl14 vdd vss wl_driver
-xwl15 plo3 phi3 wlen wl15 vdd vss wl_driver
+xwl0 plo0 phi0 wlen wl0 vdd vss wloff wlvdd wl_driver
+xwl1 plo1 phi0 wlen wl1 vdd vss wloff wlvdd wl_driver
+xwl2 plo2 phi0 wlen wl2 vdd vss wloff wlvdd wl_driver
+xwl3 plo3 phi0 wlen wl3 vdd vss wloff wlvdd wl_driver
+xwl4 plo0 phi1 wlen wl4 vdd vss wloff wlvdd wl_driver
+xwl5 plo1 phi1 wlen wl5 vdd vss wloff wlvdd wl_driver
+xwl6 plo2 phi1 wlen wl6 vdd vss wloff wlvdd wl_driver
+xwl7 plo3 phi1 wlen wl7 vdd vss wloff wlvdd wl_driver
+xwl8 plo0 phi2 wlen wl8 vdd vss wloff wlvdd wl_driver
+xwl9 plo1 phi2 wlen wl9 vdd vss wloff wlvdd wl_driver
+xwl10 plo2 phi2 wlen wl10 vdd vss wloff wlvdd wl_driver
+xwl11 plo3 phi2 wlen wl11 vdd vss wloff wlvdd wl_driver
+xwl12 plo0 phi3 wlen wl12 vdd vss wloff wlvdd wl_driver
+xwl13 plo1 phi3 wlen wl13 vdd vss wloff wlvdd wl_driver
+xwl14 plo2 phi3 wlen wl14 vdd vss wloff wlvdd wl_driver
+xwl15 plo3 phi3 wlen wl15 vdd vss wloff wlvdd wl_driver
 
 .ends row_decoder
