@@ -539,8 +539,11 @@ Setup time (F11)
 
 Decoder-alias fault
    The alias leaves word 5 unselected. The ``hold`` bench, which writes and reads word 5,
-   read 8 wrong bits at ss with the patch (130 s), so the fault is aimed at ``hold`` in
-   place of ``function_tt``, which reran the whole ``macro`` bench.
+   read 8 wrong bits at ss with the patch (130 s), so the fault was aimed at ``hold`` in
+   place of ``function_tt``, which reran the whole ``macro`` bench. The ``setup`` bench
+   writes and reads word 5 as well, and its ``setup_fast`` row, one run at ff, read 8 wrong
+   bits with the patch, so the fault now runs that row alone in place of the two ``hold``
+   runs.
 
 Sense-chain fault
    With ``sae`` taken from the clock, the column configuration's ``sense_offset`` bench at
