@@ -255,7 +255,9 @@ def write_bench(name, text):
 
 
 def macro_bench():
-    host = Host()
+    # inputs leave at the falling edge, a break point already: launched 0.5 ns after the rising
+    # edge they added one inside every access and 7% to the run's time points
+    host = Host(launch=PERIOD / 2)
     expect = {"function": [], "retention": [], "wake": None, "sleep_entry": None}
 
     first = wake(host, 5.0)
@@ -288,7 +290,7 @@ def macro_bench():
     sleep_edge = request_edge + PERIOD
     host.clock(5.0, int((sleep_edge - 5.0) / PERIOD) + 1)
     # exactly two rising edges with sleep_req high, then the clock stops low
-    expect["sleep_entry"] = {"request_ns": request_edge - PERIOD + LAUNCH, "clock_stop_ns": sleep_edge + PERIOD / 2}
+    expect["sleep_entry"] = {"request_ns": request_edge - PERIOD + host.launch_ns, "clock_stop_ns": sleep_edge + PERIOD / 2}
     pull_on, pull_off, release = sleep_edge + 0.5, sleep_edge + 4.5, 0.1
     sleep_end = pull_off + 1000.0
     drift_from, drift_to = pull_off + release + 50.0, pull_off + release + 950.0
