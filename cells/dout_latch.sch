@@ -14,16 +14,20 @@ T {reset gate} 1125 -145 0 0 0.2 0.2 {}
 T {reset gate} 1125 -25 0 0 0.2 0.2 {}
 T {sr latch, q side} 2125 -265 0 0 0.2 0.2 {}
 T {sr latch, q side} 2625 -265 0 0 0.2 0.2 {}
-T {sr latch, q side} 2125 -145 0 0 0.2 0.2 {}
 T {sr latch, q side} 2125 -25 0 0 0.2 0.2 {}
 T {sr latch, qb side} 3125 -265 0 0 0.2 0.2 {}
 T {sr latch, qb side} 3625 -265 0 0 0.2 0.2 {}
 T {sr latch, qb side} 3125 -145 0 0 0.2 0.2 {}
 T {sr latch, qb side} 3125 -25 0 0 0.2 0.2 {}
-T {output nor, series pull-up for 10 fF} 4125 -385 0 0 0.2 0.2 {}
-T {output nor, series pull-up} 4125 -265 0 0 0.2 0.2 {}
-T {output nor pull-down} 4125 -145 0 0 0.2 0.2 {}
-T {iso forces dout to 0} 4625 -145 0 0 0.2 0.2 {}
+T {sr latch, q side; minimum nfets, off the read path} 2125 -145 0 0 0.2 0.2 {}
+T {driver, 1.2 um for the pin load} 4125 -265 0 0 0.2 0.2 {}
+T {pull-down stack, rd0 next to dout} 4125 -145 0 0 0.2 0.2 {}
+T {pull-down stack, sae} 4125 -25 0 0 0.2 0.2 {}
+T {holder, minimum} 4625 -385 0 0 0.2 0.2 {}
+T {holder, minimum} 4625 -265 0 0 0.2 0.2 {}
+T {holder, minimum} 4625 -145 0 0 0.2 0.2 {}
+T {holder pull-down, off while set_b is low} 4625 -25 0 0 0.2 0.2 {}
+T {iso forces dout to 0} 5125 -145 0 0 0.2 0.2 {}
 N 20 -230 20 -200 {lab=set_b}
 N 20 -200 20 -170 {lab=set_b}
 N 20 -200 520 -200 {lab=set_b}
@@ -48,12 +52,6 @@ N 3020 -200 3520 -200 {lab=qb}
 N 3520 -230 3520 -200 {lab=qb}
 N 3020 -110 3020 -80 {lab=n4}
 N 3020 -80 3020 -50 {lab=n4}
-N 4020 -350 4020 -320 {lab=n5}
-N 4020 -320 4020 -290 {lab=n5}
-N 4020 -230 4020 -200 {lab=dout}
-N 4020 -200 4020 -170 {lab=dout}
-N 4020 -200 4520 -200 {lab=dout}
-N 4520 -200 4520 -170 {lab=dout}
 C {devices/ipin.sym} -400 -320 0 0 {name=p1 lab=rd0}
 C {devices/ipin.sym} -400 -290 0 0 {name=p2 lab=rd1}
 C {devices/ipin.sym} -400 -260 0 0 {name=p3 lab=sae}
@@ -71,16 +69,12 @@ C {sky130_fd_pr/nfet_01v8.sym} 1000 -140 0 0 {name=M7 W=0.84 L=0.15 nf=1 mult=1 
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -20 0 0 {name=M8 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -260 0 0 {name=M9 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 -260 0 0 {name=M10 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -140 0 0 {name=M11 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -20 0 0 {name=M12 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -140 0 0 {name=M11 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -20 0 0 {name=M12 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 -260 0 0 {name=M13 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 3500 -260 0 0 {name=M14 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 -140 0 0 {name=M15 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 -20 0 0 {name=M16 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 -380 0 0 {name=M17 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 -260 0 0 {name=M18 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 -140 0 0 {name=M19 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4500 -140 0 0 {name=M20 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 -140 0 0 {name=M15 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 -20 0 0 {name=M16 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -290 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 -260 0 0 {name=l2 lab=rd1}
 C {devices/lab_pin.sym} 20 -260 0 1 {name=l3 lab=vdd}
@@ -133,16 +127,43 @@ C {devices/lab_pin.sym} 3020 -80 0 1 {name=l49 lab=n4}
 C {devices/lab_pin.sym} 2980 -20 0 0 {name=l50 lab=q}
 C {devices/lab_pin.sym} 3020 -20 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 3020 10 0 1 {name=l52 lab=vss}
-C {devices/lab_pin.sym} 4020 -410 0 1 {name=l53 lab=vdd}
-C {devices/lab_pin.sym} 3980 -380 0 0 {name=l54 lab=qb}
-C {devices/lab_pin.sym} 4020 -380 0 1 {name=l55 lab=vdd}
-C {devices/lab_pin.sym} 4020 -320 0 1 {name=l56 lab=n5}
-C {devices/lab_pin.sym} 3980 -260 0 0 {name=l57 lab=iso}
-C {devices/lab_pin.sym} 4020 -260 0 1 {name=l58 lab=vdd}
-C {devices/lab_pin.sym} 3980 -140 0 0 {name=l59 lab=qb}
-C {devices/lab_pin.sym} 4020 -140 0 1 {name=l60 lab=vss}
-C {devices/lab_pin.sym} 4020 -110 0 1 {name=l61 lab=vss}
-C {devices/lab_pin.sym} 4480 -140 0 0 {name=l62 lab=iso}
-C {devices/lab_pin.sym} 4520 -140 0 1 {name=l63 lab=vss}
-C {devices/lab_pin.sym} 4520 -110 0 1 {name=l64 lab=vss}
-C {devices/lab_pin.sym} 4520 -200 0 1 {name=l65 lab=dout}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -260 0 0 {name=M17 W=1.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 -140 0 0 {name=M18 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 -20 0 0 {name=M19 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4500 -380 0 0 {name=M20 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4500 -260 0 0 {name=M21 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4500 -140 0 0 {name=M22 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4500 -20 0 0 {name=M23 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5000 -140 0 0 {name=M24 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4020 -290 0 1 {name=l53 lab=vdd}
+C {devices/lab_pin.sym} 3980 -260 0 0 {name=l54 lab=set_b}
+C {devices/lab_pin.sym} 4020 -260 0 1 {name=l55 lab=vdd}
+C {devices/lab_pin.sym} 4020 -230 0 1 {name=l56 lab=dout}
+C {devices/lab_pin.sym} 4020 -170 0 1 {name=l57 lab=dout}
+C {devices/lab_pin.sym} 3980 -140 0 0 {name=l58 lab=rd0}
+C {devices/lab_pin.sym} 4020 -140 0 1 {name=l59 lab=vss}
+C {devices/lab_pin.sym} 4020 -110 0 1 {name=l60 lab=n6}
+C {devices/lab_pin.sym} 4020 -50 0 1 {name=l61 lab=n6}
+C {devices/lab_pin.sym} 3980 -20 0 0 {name=l62 lab=sae}
+C {devices/lab_pin.sym} 4020 -20 0 1 {name=l63 lab=vss}
+C {devices/lab_pin.sym} 4020 10 0 1 {name=l64 lab=vss}
+C {devices/lab_pin.sym} 4520 -410 0 1 {name=l65 lab=vdd}
+C {devices/lab_pin.sym} 4480 -380 0 0 {name=l66 lab=iso}
+C {devices/lab_pin.sym} 4520 -380 0 1 {name=l67 lab=vdd}
+C {devices/lab_pin.sym} 4520 -350 0 1 {name=l68 lab=n5}
+C {devices/lab_pin.sym} 4520 -290 0 1 {name=l69 lab=n5}
+C {devices/lab_pin.sym} 4480 -260 0 0 {name=l70 lab=qb}
+C {devices/lab_pin.sym} 4520 -260 0 1 {name=l71 lab=vdd}
+C {devices/lab_pin.sym} 4520 -230 0 1 {name=l72 lab=dout}
+C {devices/lab_pin.sym} 4520 -170 0 1 {name=l73 lab=dout}
+C {devices/lab_pin.sym} 4480 -140 0 0 {name=l74 lab=qb}
+C {devices/lab_pin.sym} 4520 -140 0 1 {name=l75 lab=vss}
+C {devices/lab_pin.sym} 4520 -110 0 1 {name=l76 lab=n7}
+C {devices/lab_pin.sym} 4520 -50 0 1 {name=l77 lab=n7}
+C {devices/lab_pin.sym} 4480 -20 0 0 {name=l78 lab=set_b}
+C {devices/lab_pin.sym} 4520 -20 0 1 {name=l79 lab=vss}
+C {devices/lab_pin.sym} 4520 10 0 1 {name=l80 lab=vss}
+C {devices/lab_pin.sym} 5020 -170 0 1 {name=l81 lab=dout}
+C {devices/lab_pin.sym} 4980 -140 0 0 {name=l82 lab=iso}
+C {devices/lab_pin.sym} 5020 -140 0 1 {name=l83 lab=vss}
+C {devices/lab_pin.sym} 5020 -110 0 1 {name=l84 lab=vss}

@@ -540,19 +540,19 @@ proc draw_sense_amp {} {
 # Two nand gates side by side, the left one mirrored. Inputs are contacted
 # on the row that faces the signals: pfets for the upright pair, nfets for
 # the upside-down one.
-proc nand_pair {p_row n_row} {
+proc nand_pair {p_row n_row {n_width 0.84}} {
     global column_width
     set upright [expr {$p_row > $n_row}]
     set pads {}
     foreach x {0.5 1.5 2.9 3.9} {
         if {$upright} {
             lappend pads [pfet 0.42 0.15 $x $p_row 1 0]
-            nfet 0.84 0.15 $x $n_row
-            rect poly [expr {$x - 0.075}] [expr {$n_row + 0.42}] [expr {$x + 0.075}] [expr {$p_row - 0.21}]
+            nfet $n_width 0.15 $x $n_row
+            rect poly [expr {$x - 0.075}] [expr {$n_row + $n_width / 2.0}] [expr {$x + 0.075}] [expr {$p_row - 0.21}]
         } else {
             pfet 0.42 0.15 $x $p_row
-            lappend pads [nfet 0.84 0.15 $x $n_row 1 0]
-            rect poly [expr {$x - 0.075}] [expr {$p_row + 0.21}] [expr {$x + 0.075}] [expr {$n_row - 0.42}]
+            lappend pads [nfet $n_width 0.15 $x $n_row 1 0]
+            rect poly [expr {$x - 0.075}] [expr {$p_row + 0.21}] [expr {$x + 0.075}] [expr {$n_row - $n_width / 2.0}]
         }
     }
     foreach x {0.28 1.72 2.68 4.12} {
@@ -573,10 +573,10 @@ proc nand_pair {p_row n_row} {
 }
 
 # outputs: the left gate from its right nfet, the right gate from its left one
-proc nand_outputs {p_row n_row output_bar} {
+proc nand_outputs {p_row n_row output_bar {n_width 0.84}} {
     set side [expr {$p_row > $n_row ? -1 : 1}]
     set p_edge [expr {$p_row + $side * 0.21}]
-    set n_edge [expr {$n_row - $side * 0.42}]
+    set n_edge [expr {$n_row - $side * $n_width / 2.0}]
     foreach {p_x n_x} {1.28 1.72 3.12 2.68} {
         run1 $p_x $p_edge [expr {$output_bar - $side * 0.085}]
         bar1 [expr {min($p_x, $n_x) - 0.115}] [expr {max($p_x, $n_x) + 0.115}] $output_bar 0.17
@@ -610,8 +610,8 @@ proc draw_dout_latch {} {
     set cross_track -2.95
     set n_row -3.95
     set p_row -5.805
-    set pads [nand_pair $p_row $n_row]
-    nand_outputs $p_row $n_row -4.6
+    set pads [nand_pair $p_row $n_row 0.42]
+    nand_outputs $p_row $n_row -4.6 0.42
     foreach {from pad_x pad} [list 1.72 1.5 [lindex $pads 1] 2.68 2.9 [lindex $pads 2]] {
         run1 $from -2.6 $pad
         bar1 [expr {min($from, $pad_x)}] [expr {max($from, $pad_x)}] $pad
@@ -633,54 +633,96 @@ proc draw_dout_latch {} {
     via2 3.4 $qb_track
     run3 3.4 $qb_track $cross_track
 
-    # dout: nor of qb and iso
+    # set_b down the centre to the driver
+    set pad_row -6.85
+    bar1 2.085 2.68 -1.435 0.17
+    run1 2.2 -1.435 $pad_row
+    bar1 1.5 2.2 $pad_row
+
+    # rd0 and sae down to the pull-down stack on metal3
+    # the stack's gate pads sit at -9.965; the vias land 65 nm higher, clear of its diffusion strips
+    set stack_pad -9.9
+    via2 2.75 $sense_track
+    run3 2.75 $sense_track $stack_pad
+    via2 2.75 $stack_pad
+    bar2 1.5 2.75 $stack_pad
+    via1 1.5 $stack_pad
+    via1 1.55 -0.15
+    via2 1.65 -0.15
+    run3 1.65 -0.15 -6.0
+    rect metal3 0.85 -6.15 1.8 -5.85
+    run3 1.0 -6.0 $stack_pad
+    via2 1.0 $stack_pad
+    bar2 0.5 1.0 $stack_pad
+    via1 0.5 $stack_pad
+
+    # pfets: driver, then the holder's series pair
     set iso_track -6.35
-    set qb_input -6.85
-    set p_row -8.47
-    set n_row -10.62
-    set pad_qb [pfet 2.0 0.15 2.9 $p_row 1 0]
-    set pad_iso [pfet 2.0 0.15 3.9 $p_row 1 0]
-    foreach x {2.9 3.9} {
-        nfet 1.0 0.15 $x $n_row
-        rect poly [expr {$x - 0.075}] [expr {$n_row + 0.5}] [expr {$x + 0.075}] [expr {$p_row - 1.0}]
-    }
+    set qb_input $pad_row
+    set p_row -7.38
+    pfet 1.2 0.15 1.5 [expr {$pad_row - 0.92}] 1 0
+    set pad_qb [pfet 0.42 0.15 2.9 $p_row 1 0]
+    set pad_iso [pfet 0.42 0.15 3.9 $p_row 1 0]
     run3 3.4 $qb_track $qb_input
-    run1 2.9 $pad_qb $qb_input 0.29
-    via1 2.9 $qb_input
+    via1 2.9 $pad_qb
     bar2 2.74 3.59 $qb_input
     via2 3.4 $qb_input
     run1 3.9 $pad_iso $iso_track 0.29
     via1 3.9 $iso_track
     bar2 0 $column_width $iso_track
 
-    set vdd_rail [expr {$p_row + 0.5}]
-    via1 2.68 $vdd_rail
-    bar2 0.9 4.2 $vdd_rail
-    supply vdd $vdd_rail
-    tap well 1.5 $vdd_rail
-    bar1 3.005 3.795 [expr {$p_row - 0.3}]
-    set output_bar -9.795
-    run1 4.12 [expr {$p_row - 1.0}] [expr {$output_bar - 0.085}]
-    bar1 3.565 4.235 $output_bar 0.17
-    run1 3.68 [expr {$output_bar + 0.085}] [expr {$n_row + 0.5}]
-    set dout_y [expr {$n_row + 0.25}]
-    bar1 3.005 3.795 $dout_y 0.32
-    via1 3.4 $dout_y
+    bar2 0.2 4.2 $p_row
+    supply vdd $p_row
+    via1 1.28 $p_row
+    via1 4.12 $p_row
+    tap well 0.5 $p_row
+    bar1 3.005 3.795 $p_row
+    bar1 1.605 2.795 $p_row
+
+    # dout on metal3 from the driver down past both nfet rows
+    set dout_top -7.9
+    via1 1.72 $dout_top
+    bar2 1.72 3.4 $dout_top
+    via2 3.4 $dout_top
+    run3 3.4 $dout_top $bottom
+
+    # holder nfets under their pfets, gates joined in poly
+    set n_row -9.25
+    foreach {x top} [list 1.5 [expr {$pad_row - 0.92 - 0.6}] 2.9 [expr {$p_row - 0.21}] 3.9 [expr {$p_row - 0.21}]] {
+        nfet 0.42 0.15 $x $n_row
+        rect poly [expr {$x - 0.075}] [expr {$n_row + 0.21}] [expr {$x + 0.075}] $top
+    }
+    via1 1.28 $n_row
+    bar2 0.2 1.41 $n_row
+    supply vss $n_row
+    bar1 1.605 2.795 $n_row
+    bar1 3.005 3.795 $n_row 0.32
+    via1 3.4 $n_row
+    via2 3.4 $n_row
+    run1 4.12 $n_row -11.0
+
+    # pull-down stack: rd0 at dout, sae at the vss end
+    set stack_row -10.74
+    nfet 1.0 0.15 0.5 $stack_row 1 0
+    nfet 1.0 0.15 1.5 $stack_row 1 0
+    bar1 0.605 1.395 $stack_row
+    set dout_y -10.45
+    via1 0.28 $dout_y
+    bar2 0.28 3.4 $dout_y
     via2 3.4 $dout_y
-    run3 3.4 $dout_y $bottom
-    set vss_rail [expr {$n_row - 0.25}]
-    via1 2.68 $vss_rail
+    set vss_rail -11.0
+    via1 1.72 $vss_rail
     via1 4.12 $vss_rail
-    bar2 0.2 4.2 $vss_rail
+    bar2 0.2 4.25 $vss_rail
     supply vss $vss_rail
-    tap substrate 1.5 $vss_rail
+    tap substrate 2.9 $vss_rail
 
     run3 $vss_x $bottom 0
     run3 $vdd_x $bottom 0
     run4 $d_x $bottom 0
     run4 $db_x $bottom 0
     rect nwell -0.05 -1.42 [expr {$column_width + 0.05}] 0.25
-    rect nwell -0.05 -9.78 [expr {$column_width + 0.05}] -5.0
+    rect nwell -0.05 -8.55 [expr {$column_width + 0.05}] -5.0
 }
 
 # column
