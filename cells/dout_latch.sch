@@ -10,8 +10,8 @@ T {set gate} 125 -145 0 0 0.2 0.2 {}
 T {set gate} 125 -25 0 0 0.2 0.2 {}
 T {reset gate, nand of rd0 and sae} 1125 -265 0 0 0.2 0.2 {}
 T {reset gate} 1625 -265 0 0 0.2 0.2 {}
-T {reset gate} 1125 -145 0 0 0.2 0.2 {}
-T {reset gate} 1125 -25 0 0 0.2 0.2 {}
+T {reset gate, minimum nfets: the stack, not this gate, pulls dout down} 1125 -145 0 0 0.2 0.2 {}
+T {reset gate, minimum} 1125 -25 0 0 0.2 0.2 {}
 T {sr latch, q side} 2125 -265 0 0 0.2 0.2 {}
 T {sr latch, q side} 2625 -265 0 0 0.2 0.2 {}
 T {sr latch, q side} 2125 -25 0 0 0.2 0.2 {}
@@ -20,14 +20,14 @@ T {sr latch, qb side} 3625 -265 0 0 0.2 0.2 {}
 T {sr latch, qb side} 3125 -145 0 0 0.2 0.2 {}
 T {sr latch, qb side} 3125 -25 0 0 0.2 0.2 {}
 T {sr latch, q side; minimum nfets, off the read path} 2125 -145 0 0 0.2 0.2 {}
-T {driver, 1.2 um for the pin load} 4125 -265 0 0 0.2 0.2 {}
-T {pull-down stack, rd0 next to dout} 4125 -145 0 0 0.2 0.2 {}
-T {pull-down stack, sae} 4125 -25 0 0 0.2 0.2 {}
-T {holder, minimum} 4625 -385 0 0 0.2 0.2 {}
+T {driver for the 10 fF pin load: 1.0 um read 0.023 ns slower at ss for 0.7 uW less at tt} 4125 -265 0 0 0.2 0.2 {}
+T {pull-down stack, rd0 at dout: 0.84 um read the falling dout 0.036 ns sooner at ss for 3.7 uW more at tt} 4125 -145 0 0 0.2 0.2 {}
+T {pull-down stack, sae at vss, so n6 is low before rd0 rises} 4125 -25 0 0 0.2 0.2 {}
+T {holder, minimum: it only holds dout between reads} 4625 -385 0 0 0.2 0.2 {}
 T {holder, minimum} 4625 -265 0 0 0.2 0.2 {}
 T {holder, minimum} 4625 -145 0 0 0.2 0.2 {}
 T {holder pull-down, off while set_b is low} 4625 -25 0 0 0.2 0.2 {}
-T {iso forces dout to 0} 5125 -145 0 0 0.2 0.2 {}
+T {iso forces dout to 0, minimum: the driver is off whenever iso is high} 5125 -145 0 0 0.2 0.2 {}
 N 20 -230 20 -200 {lab=set_b}
 N 20 -200 20 -170 {lab=set_b}
 N 20 -200 520 -200 {lab=set_b}
@@ -65,8 +65,8 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 -140 0 0 {name=M3 W=0.84 L=0.15 nf=1 mult=1 mod
 C {sky130_fd_pr/nfet_01v8.sym} 0 -20 0 0 {name=M4 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -260 0 0 {name=M5 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -260 0 0 {name=M6 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -140 0 0 {name=M7 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -20 0 0 {name=M8 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -140 0 0 {name=M7 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -20 0 0 {name=M8 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -260 0 0 {name=M9 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 -260 0 0 {name=M10 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -140 0 0 {name=M11 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -128,8 +128,8 @@ C {devices/lab_pin.sym} 2980 -20 0 0 {name=l50 lab=q}
 C {devices/lab_pin.sym} 3020 -20 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 3020 10 0 1 {name=l52 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 -260 0 0 {name=M17 W=1.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 -140 0 0 {name=M18 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 -20 0 0 {name=M19 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 -140 0 0 {name=M18 W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 -20 0 0 {name=M19 W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 4500 -380 0 0 {name=M20 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 4500 -260 0 0 {name=M21 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4500 -140 0 0 {name=M22 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}

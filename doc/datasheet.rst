@@ -97,8 +97,10 @@ Read and write cycle
 
 At the rising edge the latches close, the precharge turns off and the selected wordline
 rises. In a read the sense enable ``sae`` fires from an inverter-chain delay of the clock,
-timed to the split that the sense amplifier needs with mismatch, and ends the wordline. The
-output latch takes the sensed bit and holds it until the next read. In a write the driver
+timed to the split that the sense amplifier needs with mismatch, and ends the wordline.
+While ``sae`` is high the sense amplifier's outputs drive ``dout`` directly, through a pfet
+on the set gate's output and an nfet stack on ``rd0`` and ``sae``. The output latch takes
+the same bit and holds ``dout`` through a weak gate until the next read. In a write the driver
 pulls ``bl`` or ``blb`` low once the precharge is off, and the wordline stays on until the
 falling edge. At the falling edge the bitlines precharge and equalize.
 

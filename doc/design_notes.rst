@@ -571,6 +571,61 @@ Shorter macro bench
    its operating-point level right after the last write. At tt, 27 C every row was met,
    with a bitline residual of 2.13% (1.16% before) and a run of 509 s.
 
+Output path (F10)
+   At ss, 0 C a rising ``dout`` crossed 50% 0.81 ns after the sense latch decided (``sr``
+   at 50%): 0.20 ns in the ``rd`` inverter, 0.08 ns in the set gate, 0.30 ns in the two
+   nodes of the SR latch and 0.23 ns in the output NOR with the pin load. The falling
+   ``dout`` took 0.71 ns (hand run of the ``read`` deck at ss, 0 C with the internal nodes
+   saved). The read access read 1.799 ns at 0 C and 1.768 ns at 85 C, and ``power`` at tt
+   1.0249 mW (``signoff sim``).
+
+   ``dout`` is now driven from the set and reset path while ``sae`` is high. A 1.2 um pfet
+   on ``set_b`` pulls it up, and two 0.64 um nfets in series, on ``rd0`` at ``dout`` and on
+   ``sae`` at ``vss``, pull it down, so the decision passes the ``rd`` inverter and at most
+   the set gate before the output stage. The SR latch stays as the stored bit, with
+   minimum nfets, and holds ``dout`` between reads through a minimum NOR of ``qb`` and
+   ``iso``. The NOR's pull-down is cut by a series nfet on ``set_b``, so it does not fight
+   the driver while ``qb`` is still high. ``iso`` cuts the NOR's pull-up and pulls ``dout``
+   to 0. The driver is off then, because ``sae`` fires only on an accepted read and
+   ``ready`` is low whenever ``iso`` is high. The reset gate's nfets are minimum as well,
+   since it no longer drives the output. The stack sits under the reset gate and takes its
+   gates from that gate's ``sae`` and ``rd0`` poly, and the driver sits under the q gate's
+   ``set_b`` pfet, gate joined in poly.
+
+   Attempts 1 and 2 are hand runs in which the extracted output latch was replaced by its
+   schematic, in the ``read`` deck at ss, 0 C and the ``power`` deck at tt. The later ones
+   are ``signoff sim`` runs of the drawn column:
+
+   1. The holder a plain NOR of ``qb`` and ``iso`` with 1 um channels to keep it weak, and
+      a 1.0 um driver: 1.507 ns and 1.0247 mW. The holder's pull-down fought the driver
+      until ``qb`` fell, 0.15 ns after ``dout`` had crossed 50%. A 2 um driver read
+      1.403 ns but 1.0357 mW.
+   2. The holder's pull-down cut by the nfet on ``set_b``, minimum holder devices, a 1.2 um
+      driver and a 1 um stack: 1.452 ns and 1.0163 mW, with the set and reset gates at
+      0.84 um and the SR latch's nfets at 0.42 um. The SR latch's nfets at 0.84 um as before
+      read 1.457 ns and 1.0303 mW.
+   3. Drawn with the stack at the bottom of the latch, fed from the top on metal3 lanes:
+      1.611 ns at 0 C, now set by the falling ``dout``, and 1.0481 mW. The lanes added
+      3.0 fF to ``rd0``, 2.9 fF to ``sae`` in every column, 1.5 fF to ``set_b`` and 1.6 fF to
+      ``dout`` (extracted wire capacitance against the previous layout's).
+   4. The stack under the reset gate, gates in poly: 1.4946 ns and 1.0335 mW, with
+      ``set_b`` still on a 6 um metal1 run to the driver.
+   5. The driver under the q gate's ``set_b`` pfet, and the reset gate's nfets and the
+      stack at 0.84 um: 1.4532 ns at 0 C, 1.4387 ns at 85 C and 1.0249 mW, no lower than
+      before.
+   6. The stack at 0.64 um: 1.4423 ns at 0 C and 1.4539 ns at 85 C, where the falling
+      ``dout`` is the slower, and 1.0209 mW. Hand runs on the fifth's extracted netlist
+      with the widths edited put the stack's 0.2 um at 3.7 uW against 0.036 ns on the
+      falling ``dout``, and a 1.0 um driver at 0.7 uW saved against 0.023 ns on the rising
+      one, so the driver stays at 1.2 um.
+
+   With the sixth, the path from ``sr`` at 50% to ``dout`` at 50% is 0.446 ns rising and
+   0.437 ns falling (hand run as above), ``signoff/column.toml`` passes (DRC, LVS, and a
+   smallest ``sense_offset`` margin of 189.7 mV at ss), ``sense_offset`` with 30 samples
+   at ss, 0 C reads a smallest margin of 103.52 mV (84.00 mV before) and no wrong
+   read, and ``macro`` at tt, 27 C reads no wrong bit (``signoff sim``). The column's
+   size is unchanged.
+
 Crossings
 ---------
 

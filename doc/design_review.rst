@@ -223,7 +223,11 @@ keeps each finding, the fix taken, and the bench or test that now covers it. Ben
        read access at ss, 0 C, through the ``rd`` inverter, the set gate and both latch
        nodes.
      - medium
-     - FIX_F10
+     - ``dout`` is driven from the set and reset path while ``sae`` is high. A pfet on
+       ``set_b`` pulls it up and a stack on ``rd0`` and ``sae`` pulls it down, so the
+       decision reaches the output stage through two gates at most. The SR latch holds
+       ``dout`` between reads through a minimum NOR of ``qb`` and ``iso`` whose pull-down
+       is cut while ``set_b`` is low.
      - ``read_access`` on the extracted column at ss, 0 and 85 C, and the stretch row
        ``read_access_fast`` (1.5 ns)
    * - F11

@@ -534,17 +534,19 @@ proc draw_sense_amp {} {
 }
 
 # output latch
-# set_b and reset_b on top, then q and qb upside down so that their pfets
-# share a well with the output nor below.
+# reset_b and set_b on top with the pull-down stack under the reset gate, then
+# q and qb upside down so that their pfets share a well with the driver and the
+# holder below.
 
 # Two nand gates side by side, the left one mirrored. Inputs are contacted
 # on the row that faces the signals: pfets for the upright pair, nfets for
 # the upside-down one.
-proc nand_pair {p_row n_row {n_width 0.84}} {
+proc nand_pair {p_row n_row {n_widths {0.84 0.84}}} {
     global column_width
     set upright [expr {$p_row > $n_row}]
     set pads {}
     foreach x {0.5 1.5 2.9 3.9} {
+        set n_width [lindex $n_widths [expr {$x > 2.2}]]
         if {$upright} {
             lappend pads [pfet 0.42 0.15 $x $p_row 1 0]
             nfet $n_width 0.15 $x $n_row
@@ -573,11 +575,11 @@ proc nand_pair {p_row n_row {n_width 0.84}} {
 }
 
 # outputs: the left gate from its right nfet, the right gate from its left one
-proc nand_outputs {p_row n_row output_bar {n_width 0.84}} {
+proc nand_outputs {p_row n_row output_bar {n_widths {0.84 0.84}}} {
     set side [expr {$p_row > $n_row ? -1 : 1}]
     set p_edge [expr {$p_row + $side * 0.21}]
-    set n_edge [expr {$n_row - $side * $n_width / 2.0}]
     foreach {p_x n_x} {1.28 1.72 3.12 2.68} {
+        set n_edge [expr {$n_row - $side * [lindex $n_widths [expr {$p_x > 2.2}]] / 2.0}]
         run1 $p_x $p_edge [expr {$output_bar - $side * 0.085}]
         bar1 [expr {min($p_x, $n_x) - 0.115}] [expr {max($p_x, $n_x) + 0.115}] $output_bar 0.17
         run1 $n_x [expr {$output_bar + $side * 0.085}] $n_edge
@@ -594,8 +596,8 @@ proc draw_dout_latch {} {
     # set_b and reset_b: nand of rd1 or rd0 with sae
     set p_row -0.9
     set n_row -2.18
-    set pads [nand_pair $p_row $n_row]
-    nand_outputs $p_row $n_row -1.435
+    set pads [nand_pair $p_row $n_row {0.42 0.84}]
+    nand_outputs $p_row $n_row -1.435 {0.42 0.84}
     foreach {x pad} [list 0.5 [lindex $pads 0] 3.9 [lindex $pads 3]] {
         run1 $x $pad $sense_track 0.29
         via1 $x $sense_track
@@ -606,24 +608,39 @@ proc draw_dout_latch {} {
     run1 2.2 $p_row -0.2
     via1 2.2 $p_row
 
-    # q and qb, cross-coupled through metal3 lanes at 1.0 and 3.4
-    set cross_track -2.95
-    set n_row -3.95
-    set p_row -5.805
-    set pads [nand_pair $p_row $n_row 0.42]
-    nand_outputs $p_row $n_row -4.6 0.42
-    foreach {from pad_x pad} [list 1.72 1.5 [lindex $pads 1] 2.68 2.9 [lindex $pads 2]] {
-        run1 $from -2.6 $pad
-        bar1 [expr {min($from, $pad_x)}] [expr {max($from, $pad_x)}] $pad
+    # pull-down stack under the reset gate, its gates the reset gate's sae and rd0 poly
+    set stack_width 0.64
+    set stack_row [expr {$n_row - 0.21 - 0.27 - $stack_width / 2.0}]
+    foreach x {0.5 1.5} {
+        nfet $stack_width 0.15 $x $stack_row
+        rect poly [expr {$x - 0.075}] [expr {$stack_row + $stack_width / 2.0}] [expr {$x + 0.075}] [expr {$n_row - 0.21}]
     }
-    foreach {x lane pad} [list 0.5 1.0 [lindex $pads 0] 3.9 3.4 [lindex $pads 3]] {
-        run1 $x $pad $cross_track 0.29
+    bar1 0.605 1.395 $stack_row
+    via1 0.28 $stack_row
+    bar2 0.12 0.6 $stack_row
+    supply vss $stack_row
+    set dout_lane 2.75
+    via1 1.72 $stack_row
+    bar2 1.72 $dout_lane $stack_row
+    via2 $dout_lane $stack_row
+
+    # q and qb, cross-coupled through metal3 lanes at 1.0 and 3.4. The input pads take their
+    # vias directly, 65 nm above centre to clear the nfet strips, as the stack sits just above.
+    set n_row -4.885
+    set p_row -6.74
+    set pads [nand_pair $p_row $n_row {0.42 0.42}]
+    nand_outputs $p_row $n_row -5.535 {0.42 0.42}
+    set set_b_gate [expr {$p_row - 0.21}]
+    set cross_track [expr {[lindex $pads 0] + 0.065}]
+    run1 2.68 -2.6 [lindex $pads 2]
+    bar1 2.68 2.9 [lindex $pads 2]
+    foreach {x lane} {0.5 1.0 3.9 3.4} {
         via1 $x $cross_track
         bar2 [expr {min($x, $lane) - 0.16}] [expr {max($x, $lane) + 0.16}] $cross_track
         via2 $lane $cross_track
     }
-    set q_track -5.345
-    set qb_track -4.745
+    set q_track -6.28
+    set qb_track -5.68
     via1 3.12 $q_track
     bar2 0.81 3.28 $q_track
     via2 1.0 $q_track
@@ -633,96 +650,77 @@ proc draw_dout_latch {} {
     via2 3.4 $qb_track
     run3 3.4 $qb_track $cross_track
 
-    # set_b down the centre to the driver
-    set pad_row -6.85
-    bar1 2.085 2.68 -1.435 0.17
-    run1 2.2 -1.435 $pad_row
-    bar1 1.5 2.2 $pad_row
+    # reset_b past the stack on metal3
+    set reset_lane 1.65
+    via1 1.5 -1.435
+    via2 $reset_lane -1.435
+    run3 $reset_lane -1.435 $cross_track
+    via2 $reset_lane $cross_track
+    bar2 1.5 $reset_lane $cross_track
+    via1 1.5 $cross_track
 
-    # rd0 and sae down to the pull-down stack on metal3
-    # the stack's gate pads sit at -9.965; the vias land 65 nm higher, clear of its diffusion strips
-    set stack_pad -9.9
-    via2 2.75 $sense_track
-    run3 2.75 $sense_track $stack_pad
-    via2 2.75 $stack_pad
-    bar2 1.5 2.75 $stack_pad
-    via1 1.5 $stack_pad
-    via1 1.55 -0.15
-    via2 1.65 -0.15
-    run3 1.65 -0.15 -6.0
-    rect metal3 0.85 -6.15 1.8 -5.85
-    run3 1.0 -6.0 $stack_pad
-    via2 1.0 $stack_pad
-    bar2 0.5 1.0 $stack_pad
-    via1 0.5 $stack_pad
-
-    # pfets: driver, then the holder's series pair
-    set iso_track -6.35
-    set qb_input $pad_row
-    set p_row -7.38
-    pfet 1.2 0.15 1.5 [expr {$pad_row - 0.92}] 1 0
-    set pad_qb [pfet 0.42 0.15 2.9 $p_row 1 0]
-    set pad_iso [pfet 0.42 0.15 3.9 $p_row 1 0]
-    run3 3.4 $qb_track $qb_input
-    via1 2.9 $pad_qb
-    bar2 2.74 3.59 $qb_input
-    via2 3.4 $qb_input
-    run1 3.9 $pad_iso $iso_track 0.29
-    via1 3.9 $iso_track
+    # pfets: the holder's series pair, and the driver under the q gate's set_b pfet, gate
+    # joined in poly
+    set iso_track -7.285
+    set qb_input -7.785
+    set p_row -8.315
+    set pad_iso [pfet 0.42 0.15 0.5 $p_row 1 0]
+    set pad_qb [pfet 0.42 0.15 1.5 $p_row 1 0]
+    set driver_row -8.2
+    pfet 1.2 0.15 2.9 $driver_row
+    rect poly 2.825 [expr {$driver_row + 0.6}] 2.975 $set_b_gate
+    run1 0.5 $pad_iso $iso_track 0.29
+    via1 0.5 $iso_track
     bar2 0 $column_width $iso_track
+    run3 3.4 $qb_track $qb_input
+    via1 1.5 $pad_qb
+    bar2 1.34 3.59 $qb_input
+    via2 3.4 $qb_input
 
-    bar2 0.2 4.2 $p_row
-    supply vdd $p_row
-    via1 1.28 $p_row
-    via1 4.12 $p_row
-    tap well 0.5 $p_row
-    bar1 3.005 3.795 $p_row
+    set vdd_rail -8.2
+    bar2 0.2 4.2 $vdd_rail
+    supply vdd $vdd_rail
+    via1 0.28 $vdd_rail
+    via1 3.12 $vdd_rail
+    tap well 3.9 $vdd_rail
+    bar1 0.605 1.395 $p_row
     bar1 1.605 2.795 $p_row
 
-    # dout on metal3 from the driver down past both nfet rows
-    set dout_top -7.9
-    via1 1.72 $dout_top
-    bar2 1.72 3.4 $dout_top
+    # dout from the driver and the stack to metal3 at 3.4
+    set dout_top -8.65
+    via1 2.695 $dout_top
+    bar2 2.695 3.4 $dout_top
+    via2 $dout_lane $dout_top
     via2 3.4 $dout_top
+    run3 $dout_lane $stack_row $dout_top
     run3 3.4 $dout_top $bottom
 
     # holder nfets under their pfets, gates joined in poly
-    set n_row -9.25
-    foreach {x top} [list 1.5 [expr {$pad_row - 0.92 - 0.6}] 2.9 [expr {$p_row - 0.21}] 3.9 [expr {$p_row - 0.21}]] {
+    set n_row -9.66
+    foreach {x top} [list 0.5 [expr {$p_row - 0.21}] 1.5 [expr {$p_row - 0.21}] 2.9 [expr {$driver_row - 0.6}]] {
         nfet 0.42 0.15 $x $n_row
         rect poly [expr {$x - 0.075}] [expr {$n_row + 0.21}] [expr {$x + 0.075}] $top
     }
-    via1 1.28 $n_row
-    bar2 0.2 1.41 $n_row
-    supply vss $n_row
+    bar1 0.605 1.395 $n_row 0.32
     bar1 1.605 2.795 $n_row
-    bar1 3.005 3.795 $n_row 0.32
-    via1 3.4 $n_row
+    via1 1.0 $n_row
+    bar2 1.0 3.4 $n_row
     via2 3.4 $n_row
-    run1 4.12 $n_row -11.0
-
-    # pull-down stack: rd0 at dout, sae at the vss end
-    set stack_row -10.74
-    nfet 1.0 0.15 0.5 $stack_row 1 0
-    nfet 1.0 0.15 1.5 $stack_row 1 0
-    bar1 0.605 1.395 $stack_row
-    set dout_y -10.45
-    via1 0.28 $dout_y
-    bar2 0.28 3.4 $dout_y
-    via2 3.4 $dout_y
     set vss_rail -11.0
-    via1 1.72 $vss_rail
-    via1 4.12 $vss_rail
+    foreach x {0.28 3.12} {
+        run1 $x $n_row $vss_rail
+        via1 $x $vss_rail
+    }
     bar2 0.2 4.25 $vss_rail
     supply vss $vss_rail
-    tap substrate 2.9 $vss_rail
+    tap substrate 1.7 $vss_rail
 
     run3 $vss_x $bottom 0
     run3 $vdd_x $bottom 0
     run4 $d_x $bottom 0
     run4 $db_x $bottom 0
     rect nwell -0.05 -1.42 [expr {$column_width + 0.05}] 0.25
-    rect nwell -0.05 -8.55 [expr {$column_width + 0.05}] -5.0
+    rect nwell -0.05 -9.11 [expr {$column_width + 0.05}] -5.935
 }
 
 # column
@@ -810,8 +808,8 @@ port_on db 3.65 -5.0 [incr index]
 port_on sae 0.3 [expr {$sense_amp_top - 15.1}] [incr index]
 port_on cut 0.3 [expr {$sense_amp_top - 1.55}] [incr index]
 port_on sleep_b 0.3 [expr {$sense_amp_top - 0.35}] [incr index]
-port_on iso 0.3 [expr {$latch_top - 6.35}] [incr index]
-port_on dout 3.4 [expr {$latch_top - 10.37}] [incr index]
+port_on iso 0.3 [expr {$latch_top - 7.285}] [incr index]
+port_on dout 3.4 [expr {$latch_top - 9.66}] [incr index]
 pin vvdd metal1 $vvdd_strap 10 [incr index]
 pin vdda metal1 $vdda_strap 10 [incr index]
 port_on vdd 2.0 -3.5 [incr index]
