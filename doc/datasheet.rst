@@ -100,7 +100,8 @@ rises. In a read the sense enable ``sae`` fires from an inverter-chain delay of 
 timed to the split that the sense amplifier needs with mismatch, and ends the wordline. The
 output latch takes the sensed bit and holds it until the next read. In a write the driver
 pulls ``bl`` or ``blb`` low once the precharge is off, and the wordline stays on until the
-falling edge. At the falling edge the bitlines precharge and equalize.
+falling edge. The sense amplifier's pass devices stay cut through a write until the
+precharge is back on. At the falling edge the bitlines precharge and equalize.
 
 .. image:: read_waveform.png
    :alt: read of word 12 at ss

@@ -611,6 +611,117 @@ Shorter macro bench
    its operating-point level right after the last write. At tt, 27 C every row was met,
    with a bitline residual of 2.13% (1.16% before) and a run of 509 s.
 
+Power breakdown at tt
+   The shares below come from a hand run of the ``power`` bench at tt (the deck of
+   ``signoff sim signoff/solsleepram.toml power --corner tt``, with every block's supply
+   pins on a 0 V source of its own, averaged over the bench's window from 25 to 105 ns). It
+   read 963.6 uW in all, against 967.0 uW from ``signoff sim``, and the blocks add up to the
+   pins within 0.1 uW. The column figures are the sum of the 16 columns, and the extracted
+   column's devices were assigned to their leaf by net name.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Block
+        - Supply
+        - Power
+      * - Clock buffer (``xck1``, ``xck2``)
+        - ``vdd``
+        - 35.5 uW
+      * - Latch clock (delay inverters, ``lclk`` and ``lclkb`` drivers)
+        - ``vdd``
+        - 72.7 uW
+      * - Input latches, ``en``, ``we``, ready and address (7)
+        - ``vdd``
+        - 15.3 uW
+      * - Input latches, ``din`` (16)
+        - ``vdd``
+        - 61.0 uW
+      * - Access qualifiers
+        - ``vdd``
+        - 7.3 uW
+      * - Predecoders
+        - ``vdd``
+        - 8.2 uW
+      * - Wordline enable (``xwgo``, ``xwle1``, ``xwle2``)
+        - ``vdd``
+        - 34.1 uW
+      * - Wordline drivers, their header and ``wloff``
+        - ``vdd``
+        - 45.0 uW
+      * - Sense-enable chain (delay chain, ``xsae1``, ``xsae2``)
+        - ``vdd``
+        - 55.1 uW
+      * - Bitline pass cut (``xcut``)
+        - ``vdd``
+        - 24.4 uW
+      * - Write enable (``xwen1`` to ``xwen3``)
+        - ``vdd``
+        - 40.3 uW
+      * - Precharge driver (``xiso`` and ``xpor``, ``xpre``)
+        - ``vdd``, ``vdda``
+        - 5.8 uW, 41.9 uW
+      * - Sequencer cells
+        - ``vdd``
+        - 10.4 uW
+      * - Sequencer output buffers, sleep inverter
+        - ``vdd``
+        - below 0.1 uW
+      * - Array through the header
+        - ``vdda``
+        - 25.4 uW
+      * - Columns, precharge
+        - ``vdda``
+        - 250.1 uW
+      * - Columns, write driver
+        - ``vdd``
+        - 36.6 uW
+      * - Columns, sense amplifier
+        - ``vdd``
+        - 68.5 uW
+      * - Columns, output latch with its pin load
+        - ``vdd``
+        - 126.1 uW
+
+   The largest share, the precharge, is 99 fJ a column in a write cycle and 60 fJ in a
+   read cycle (hand run of the same deck with column 0's currents saved). A write's bitline
+   goes to 0 V and the other one falls by about 0.4 V before the cell flips, and a read
+   restores the sense node that the latch took to 0 V through the bitline as well. In a
+   write the sense nodes followed the driven bitline down to about 0.8 V through the pass
+   devices, so the sense amplifier's output inverters drew current with their input near
+   mid-rail for the whole wordline pulse (275 fJ a write for the 16 columns). The precharge
+   turns on only after the write driver and the wordline are off, so no overlap was found
+   there. Most of the periphery's shares are the charge of their spines and gate loads.
+
+   Attempts to reach 0.9 mW:
+
+   1. The cut is held high through a write's closed phase: a NAND2 of the write access and
+      ``pre_b`` is the third input of the cut driver, now a NAND3. The hand run read
+      954.4 uW, with the sense amplifiers at 42.5 uW and the precharge at 232.5 uW, but the
+      cut at 55.5 uW, since it now switches in writes as well. ``signoff sim
+      signoff/solsleepram.toml power --corner tt`` read 0.9561 mW (0.364 mA on ``vdd``,
+      0.167 mA on ``vdda``). Kept.
+   2. The 16 ``din`` latches clocked only in writes, from a NAND2 of ``lclk`` and the
+      latched ``we``, so that they stay transparent through a read. The hand run read
+      968.4 uW. The latch clock fell by about 11 uW with its new gates, but a ``din`` edge
+      in a read cycle now reaches ``d`` and ``db`` in the column while it senses, and the
+      array, precharge, sense and output shares rose by 16 uW. The closing edge is also one
+      gate later, which takes from the hold time. Dropped.
+   3. One wordline enable per group of four rows, a NOR2 of ``wlen_b`` and the inverted
+      high predecode, so that only four drivers' gates switch. The hand run read 958.6 uW.
+      With attempt 1, ``signoff sim signoff/solsleepram.toml read --corner ss`` read
+      1.7912 ns at 0 C and a split at ``sae`` of 116.9 mV against 155.5 mV, because
+      ``wlen_b`` now drives four NOR2 gates and the wordline rises later against ``sae``.
+      Dropped.
+
+   The macro reads 0.956 mW, so 0.9 mW was not reached. What is left lies mostly in the
+   column (precharge, sense amplifier and output latch, 481 uW) and in the latch clock,
+   whose load is the spine and 23 latches. With attempt 1, ``read`` at ss read 1.7769 and
+   1.7319 ns at 0 and 85 C, with splits at ``sae`` of 155.5 and 251.5 mV and read swings of
+   184.5 and 387.3 mV. ``hold`` at ss and ff and ``setup`` read no wrong bit, and the
+   smallest ``sense_margin`` of 30 samples at ss, 0 C read 88.09 mV. The ``macro`` bench at
+   tt, 27 C met every row, with a bitline residual of 2.11%.
+
 Crossings
 ---------
 

@@ -75,8 +75,11 @@ xsae2 sae_b sae vdd vss rd_inv wn=3 wp=6
 * the array is drawn in the columns and comes with their extraction
 csaew sae vss 5f
 
-* bitline pass cut at sense and in sleep
-xcut sae_b sleep_b cut vdd vss rd_nand2 wn=3 wp=3
+* bitline pass cut at sense, in sleep and in a write
+* hold the cut through a write until the precharge is back on, so that the sense nodes do not
+* follow the driven bitline down and leave the sense outputs' inverters near mid-rail
+xwcut wracc pre_b wcut_b vdd vss rd_nand2 wn=0.42 wp=0.42
+xcut sae_b sleep_b wcut_b cut vdd vss rd_nand3 wn=3 wp=3
 * estimate: 5 fF for the undrawn run from the decoder to the first column; the run across
 * the array is drawn in the columns and comes with their extraction
 ccutw cut vss 5f
