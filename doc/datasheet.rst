@@ -102,7 +102,8 @@ While ``sae`` is high the sense amplifier's outputs drive ``dout`` directly, thr
 on the set gate's output and an nfet stack on ``rd0`` and ``sae``. The output latch takes
 the same bit and holds ``dout`` through a weak gate until the next read. In a write the driver
 pulls ``bl`` or ``blb`` low once the precharge is off, and the wordline stays on until the
-falling edge. At the falling edge the bitlines precharge and equalize.
+falling edge. The sense amplifier's pass devices stay cut through a write until the
+precharge is back on. At the falling edge the bitlines precharge and equalize.
 
 .. image:: read_waveform.png
    :alt: read of word 12 at ss
