@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {pull-up} 125 -205 0 0 0.2 0.2 {}
-T {long nfet, L = 1 um: tracks the cell current and sets sae against the split at ss, 0 C} 125 -85 0 0 0.2 0.2 {}
+T {long nfet, L = 0.85 um: tracks the cell current and sets sae against the split at ss, 0 C} 125 -85 0 0 0.2 0.2 {}
 T {pull-up} 625 -205 0 0 0.2 0.2 {}
 T {long nfet, tracks the cell current} 625 -85 0 0 0.2 0.2 {}
 N -20 -200 -20 -140 {lab=in}
@@ -22,7 +22,7 @@ C {devices/opin.sym} -400 -200 0 0 {name=p2 lab=out}
 C {devices/iopin.sym} -400 -170 0 0 {name=p3 lab=vdd}
 C {devices/iopin.sym} -400 -140 0 0 {name=p4 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -80 0 0 {name=M2 W=0.42 L=0.7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -80 0 0 {name=M2 W=0.42 L=0.85 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 0 {name=M3 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -80 0 0 {name=M4 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 -140 0 0 {name=l1 lab=in}
