@@ -780,6 +780,68 @@ Power breakdown at tt
    smallest ``sense_margin`` of 30 samples at ss, 0 C read 88.09 mV. The ``macro`` bench at
    tt, 27 C met every row, with a bitline residual of 2.11%.
 
+Sense statistics and the chain (F13)
+   ``make sense-statistics`` runs the ``sense_offset`` bench at ss, 0 C with 200 fixed-seed
+   samples. With the output path of F10, the power trims above and the chain's pull-down at
+   L = 0.7 um, which the wordline repair of F9 had taken from 1.0 um, it read:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure, 200 samples
+        - Mean
+        - Sigma
+        - Smallest
+      * - Split at ``sae``, smaller polarity
+        - 148.2 mV
+        - 32.5 mV
+        - 55.0 mV
+      * - Offset
+        - -0.4 mV
+        - 16.5 mV
+        - -61.7 mV
+      * - Margin
+        - 136.1 mV
+        - 34.2 mV
+        - 52.6 mV
+
+   The split spreads twice as much as the offset, and the margin stood only 4.0 of its
+   own standard deviations from zero, with one sample of the CI's 30 at 52.6 mV. The
+   wordline therefore gets more time before ``sae``. Attempts on the chain's pull-down,
+   each with 30 samples at ss, 0 C, ``read`` at ss and ``power`` at tt (``signoff sim``):
+
+   1. L = 0.7 um: smallest margin 52.6 mV, mean over sigma 4.7, access 1.430 ns,
+      0.9511 mW.
+   2. L = 0.85 um: 93.5 mV, 5.7, access 1.437 and 1.453 ns at 0 and 85 C, 0.9611 mW.
+      Taken.
+   3. L = 1.0 um: 142.9 mV, 6.5, access 1.476 ns at 85 C, 0.9698 mW, since the read swing
+      at ss, 85 C grows to 598 mV.
+
+   ``make sense-statistics`` with L = 0.85 um read a split of 206.7 mV (sigma 38.6 mV,
+   smallest 91.2 mV), an offset sigma of 16.3 mV and a margin of 194.8 mV (sigma 40.0 mV,
+   smallest 90.7 mV), 4.9 of its standard deviations from zero. Taking the split and the
+   offset as independent, 4 standard deviations of both leave 38.7 mV. The margin of each
+   sample already holds both spreads, since the split and the offset are drawn in the same
+   sample, so a row of the project's own, ``sense_margin_spread``, asks its mean less three
+   standard deviations over the 30 samples of each corner to be at least 50 mV, which puts
+   the mean about 4.3 standard deviations from zero at today's spread. ``sense_margin``
+   keeps its 50 mV on the smallest sample. With 30 samples at ss, 0 C the two read
+   93.46 mV and 92.36 mV.
+
+Time-step comparison without XSPICE
+   With the sequencer as cells, at ``trtol=1`` for ``read`` and ``wake`` and the default
+   for ``power``, halving the 2 ns step limit moved ``read`` at ss (1.79902 against
+   1.79900 ns at 0 C, 1.76775 ns at 85 C both ways), ``wake`` at ss, 0 C (16.6116 ns),
+   its recovery and in-rush, and ``power`` (1.02491 mW) by 0.0011% at most (commit 37ceafc).
+   Since that limit never binds at ``trtol=1``, the read and wake benches of the current
+   design also ran with a bound limit at the default tolerance, 50 ps and 25 ps. Halving
+   moved the access at ss by 0.19% and the wake time by nothing, but the split at ``sae``
+   by 2.3%, the read swing by 3.3%, the recovery by 1.5% and the in-rush by up to 1.5%,
+   while ``trtol=1`` read within 1.2% of the 25 ps run on every figure (access 1.42818
+   against 1.42998 ns, split 160.8 against 161.8 mV, swing 184.1 against 186.3 mV). The
+   timing benches keep ``trtol=1``. The 50 ps run would have saved 18% of the wake bench's
+   time.
+
 Crossings
 ---------
 

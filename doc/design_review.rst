@@ -255,9 +255,13 @@ keeps each finding, the fix taken, and the bench or test that now covers it. Ben
        ``sae`` spreads about twice as much, and 30 samples cannot show a margin for many
        macros.
      - high
-     - FIX_F13
+     - ``make sense-statistics`` recorded the spreads separately (split sigma 32.5 mV,
+       offset sigma 16.5 mV), and the wordline got more time before ``sae`` (the chain's
+       pull-down at L = 0.85 um). The margin then stood 4.9 of its standard deviations from
+       zero over 200 samples, and a row on the margin's mean less three standard deviations
+       (``sense_margin_spread``, at least 50 mV) joins ``sense_margin`` in CI.
      - ``make sense-statistics`` (200 samples at ss, 0 C, outside CI), recorded in the
-       design notes; ``sense_margin`` in CI
+       design notes; ``sense_margin`` and ``sense_margin_spread`` in CI
    * - F14
      - The documents called the whole sense latch a cross-quad, and stated an area with the
        n-well overhang.
