@@ -32,6 +32,11 @@ class Host:
         self.levels = {pin: [(0.0, 0)] for pin in PINS}
         self.launch_ns = launch
 
+    def start(self, **values):
+        """Levels from time 0, before the operating point."""
+        for pin, value in values.items():
+            self.levels[pin] = [(0.0, value)]
+
     def set(self, pin, time, value):
         if self.levels[pin][-1][1] != value:
             self.levels[pin].append((time, value))
@@ -58,7 +63,7 @@ class Host:
 
     @staticmethod
     def pwl(points):
-        text = ["0 0"]
+        text = ["0 {vdd}" if points[0][1] else "0 0"]
         for time, value in points[1:]:
             before = "0" if value else "{vdd}"
             after = "{vdd}" if value else "0"
@@ -93,6 +98,26 @@ def wake(host, edge):
     """Release reset 2 ns before edge; wake at edge, active at the next, first access at the one after."""
     host.set("rst_n", edge - 2.0, 1)
     return edge + 2 * PERIOD
+
+
+# the sequencer's flops hold their state in the slave latch while the clock is low: Q follows
+# node a_1108_47# of the kit's dfrtp_1 and node a_1032_413# of its dfstp_1
+SLAVE = {"sky130_fd_sc_hd__dfrtp_1": "a_1108_47#", "sky130_fd_sc_hd__dfstp_1": "a_1032_413#"}
+ACTIVE = {"sleep": 0, "iso": 0, "ready": 1}
+
+
+def active_start(host):
+    """Reset released and the sequencer's flops held in the active state through the operating point."""
+    host.start(rst_n=1)
+    lines = []
+    text = (ROOT / "build" / "cells" / "sleep_sequencer.spice").read_text()
+    for name, *pins, cell in (line.split() for line in text.splitlines() if line.startswith("x")):
+        if cell in SLAVE:
+            level = "{vdd}" if ACTIVE[pins[-1]] else "0"
+            lines.append(f".ic v(xmac.xseq.{name}.{SLAVE[cell]})={level}")
+    if len(lines) != len(ACTIVE):
+        raise SystemExit("make_benches: build/cells/sleep_sequencer.spice does not hold one flop for each of sleep, iso and ready")
+    return "\n".join(lines)
 
 
 # the column is simulated from its extracted layout, which is flat: a net x1/n inside it is x1_n
@@ -334,7 +359,9 @@ vpull pull 0 pwl(0 0 {pull_on:.3f}n 0 {pull_on + 0.1:.3f}n {{vdd}} {pull_off:.3f
 save v(supply) clk sleep_req ready v(xmac.sleep) {dout_probes()} i(vdda) v(vdda) v(pull)
 save {" ".join(f"v({node}) i(vsense{k})" for k, node in enumerate(nodes))}
 save {" ".join(f"v(xmac.xcol{b}.q{w})" for w in range(WORDS) for b in range(BITS))}
-tran 0.2n {stop:.1f}n 0 2n
+* a 10 ns step limit lets the microsecond of sleep pass in about 100 steps; the active cycles'
+* steps are set by their edges
+tran 0.2n {stop:.1f}n 0 10n
 let supply = v(supply)[0]
 
 * operating point: every cell holds the pattern
@@ -446,7 +473,8 @@ def slowest(names, result):
 def hold_bench():
     """Back-to-back writes and reads with every input launched at the clock's 50% point."""
     host = Host(launch=0.0)
-    edge = wake(host, 5.0)
+    ics = active_start(host)
+    edge = 5.0 + PERIOD
     words = [(5, 0x5A5A), (10, 0xA5A5), (6, 0x0FF0), (9, 0xF00F)]
     for k, (word, data) in enumerate(words):
         host.access(edge + k * PERIOD, True, word, data)
@@ -465,6 +493,9 @@ def hold_bench():
 * host: each input changes as the edge that accepts the previous access crosses 50%
 {host.sources()}
 
+* operating point in the active state
+{ics}
+
 .control
 {CONTROL}
 save clk v(supply) {dout_probes()}
@@ -481,7 +512,8 @@ echo "errors = $&errors"
 def setup_bench():
     """Back-to-back writes and reads with every input launched the stated setup time before its edge."""
     host = Host(launch=PERIOD - SETUP)
-    edge = wake(host, 5.0)
+    ics = active_start(host)
+    edge = 5.0
     words = [(4, 0x3C3C), (5, 0xC3C3), (11, 0x9669), (10, 0x6996)]
     for k, (word, data) in enumerate(words):
         host.access(edge + k * PERIOD, True, word, data)
@@ -501,6 +533,9 @@ def setup_bench():
 * {SETUP:g} ns before the next
 {host.sources()}
 
+* operating point in the active state
+{ics}
+
 .control
 {CONTROL}
 save clk v(supply) {dout_probes()}
@@ -518,17 +553,17 @@ echo "errors = $&errors"
 
 def read_bench():
     """Two reads of opposite data, each flipping every dout bit."""
+    # the macro starts active with 0000 and FFFF stored, so the reads begin at the first edge
     host = Host()
-    edge = wake(host, 5.0)
+    ics = active_start(host)
     low_word, high_word = 3, 12
-    host.access(edge, True, low_word, 0x0000)
-    host.access(edge + PERIOD, True, high_word, 0xFFFF)
-    reads = [(edge + 2 * PERIOD, low_word, 0x0000), (edge + 3 * PERIOD, high_word, 0xFFFF),
-             (edge + 4 * PERIOD, low_word, 0x0000)]
+    pattern = [0x0000 if word == low_word else 0xFFFF if word == high_word else CHECKER[word] for word in range(WORDS)]
+    edge = 5.0
+    reads = [(edge, low_word, 0x0000), (edge + PERIOD, high_word, 0xFFFF), (edge + 2 * PERIOD, low_word, 0x0000)]
     for at, word, _ in reads:
         host.access(at, False, word)
     host.launch(reads[-1][0], en=0)
-    last = host.clock(5.0, int((reads[-1][0] - 5.0) / PERIOD) + 2)
+    last = host.clock(edge, len(reads) + 1)
     stop = last + PERIOD
 
     measures = []
@@ -560,8 +595,12 @@ def read_bench():
 {HEADER}
 
 {common()}
-* host: write 0000 and FFFF, then read them in turn
+* host: read 0000 and FFFF in turn
 {host.sources()}
+
+* operating point in the active state with 0000 and FFFF stored
+{ics}
+{nodesets(pattern)}
 
 .control
 {CONTROL}
@@ -698,7 +737,8 @@ def pass_drops(at):
 def power_bench():
     """Alternating reads and writes of alternating data at 200 MHz."""
     host = Host()
-    edge = wake(host, 5.0)
+    ics = active_start(host)
+    edge = 5.0
     host.access(edge, True, 0, 0x5555)
     host.access(edge + PERIOD, True, 1, 0xAAAA)
     start = edge + 2 * PERIOD
@@ -721,6 +761,9 @@ def power_bench():
 {common()}
 * host
 {host.sources()}
+
+* operating point in the active state
+{ics}
 
 .control
 {CONTROL}
@@ -750,8 +793,8 @@ def startup_bench():
     down, off_end, ramp = 5.0, 2000.0, 10000.0
     on = off_end + ramp
     # the rail's time constant at ss, 0 C is about 54 us (doc/design_notes.rst): wait 7 of them.
-    # The 1 us step limit moved the rail's distance at ss by 0.65% of itself against 100 ns,
-    # and halving it by 0.18%
+    # The rail's distance at ss read 3.999% with a 2 us step limit, 4.006% with 1 us and 3.980%
+    # with 100 ns
     check = on + 400000.0
     host = Host()
     edge = wake(host, check + 5.0)
@@ -783,7 +826,7 @@ def startup_bench():
 .control
 {CONTROL}
 save v(supply) v(xmac.vvdd) v(vdda) {dout_probes()}
-tran 1n {stop:.1f}n 0 1u
+tran 1n {stop:.1f}n 0 2u
 let supply = v(supply)[0]
 meas tran rail_op_v find v(xmac.vvdd) at=1n
 meas tran off_rail_v find v(xmac.vvdd) at={off_end:.1f}n

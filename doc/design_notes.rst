@@ -842,6 +842,97 @@ Time-step comparison without XSPICE
    timing benches keep ``trtol=1``. The 50 ps run would have saved 18% of the wake bench's
    time.
 
+CI time
+   A profile ran every bench of ``signoff/solsleepram.toml`` with ``signoff sim`` at all its
+   corners and samples, three runs at a time, on commit 318577c (user time, seconds):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Runs
+        - CPU
+      * - ``macro``
+        - 5
+        - 2226
+      * - ``sense_offset``
+        - 120
+        - 1073
+      * - ``model``
+        - 5
+        - 693
+      * - ``wake``
+        - 2
+        - 474
+      * - ``startup``
+        - 5
+        - 403
+      * - ``setup``
+        - 3
+        - 193
+      * - ``read``
+        - 2
+        - 158
+      * - ``hold``
+        - 2
+        - 126
+      * - ``power``
+        - 1
+        - 121
+      * - ``sleep``
+        - 2
+        - 101
+      * - ``read_snm``, ``hold_snm``, ``write_margin``
+        - 240
+        - 164
+      * - ``sequencer_flow``, ``sequencer_bench``, ``sequencer_reset``
+        - 3
+        - 68
+      * - ``sense_offset`` of ``signoff/column.toml``
+        - 3
+        - 25
+
+   A ``macro`` run took 440 to 450 s, inside the 8 minutes a whole-macro run may take. Of a
+   run at tt, 427.6 s were the transient: 5231 accepted and 662 rejected time points, 27576
+   iterations, and 335 s of device evaluation. The operating point and the netlist took
+   about 12 s. A ``.ci/run`` on a clean clone of commit 24a1bf3, with the decoder-alias
+   fault on ``setup_fast`` and the ``macro`` bench's inputs at the falling edge, took
+   106.4 CPU-minutes (6201 s user and 185 s system) and 17 minutes 53 seconds.
+
+   Attempts, each on one run or a truncated copy of one (first 150 ns of the ``macro``
+   bench at tt), kept or dropped:
+
+   1. The ``macro`` bench's inputs leave the host at the falling edge instead of 0.5 ns
+      after the rising edge, where they added a break point inside every access: 2040
+      against 2201 time points in the first 150 ns, and every row met at tt. Kept.
+   2. Device bypass (``option bypass=1``): 12% to 16% less time in the ``macro``,
+      ``read`` and ``wake`` benches, but the ``startup`` rail at ss read 5.72% against
+      4.0% and missed its row, the ``macro`` bench's residuals at ss moved from 0.60% and
+      2.21% to 0.40% and 1.15%, and the wake in-rush on ``vdd`` by 5%. Dropped.
+   3. ``reltol`` at 2e-3: 19% less transient time. Gear integration: 30% more. Sparse in
+      place of KLU had not finished in twice KLU's time. All dropped. KLU in the ``sense_offset``
+      bench, a smaller circuit, took 30.8 s a sample against 8.6 s with Sparse.
+   4. A 10 ns step limit in the ``macro`` bench, which lets the microsecond of sleep pass
+      in about 100 steps: the residuals at ss and at ff read the same to every printed
+      digit (0.597068% and 2.2152% against 2.21314% at ss, 0.00511122% and 0.101908% at
+      ff). Kept.
+   5. A 2 us step limit through the ``startup`` bench's wait: the rail at ss read 3.999%
+      against 4.006% at 1 us and 3.980% at 100 ns. Kept.
+   6. The ``read``, ``setup``, ``hold`` and ``power`` benches start in the active state,
+      with the sequencer's flops held there through the operating point by ``.ic`` on their
+      slave nodes, so no cycle is spent waking from reset. The ``read`` bench also starts
+      with 0000 and FFFF stored, so its three reads begin at the first edge, 25 ns against
+      45 ns. At ss it read 1.43964 and 1.45091 ns at 0 and 85 C against 1.43692 and
+      1.45265 ns, with the same split at ``sae`` within 0.7 mV, and ``hold``, ``setup`` and
+      ``power`` (0.9565 mW against 0.9611 mW) met their rows. Kept. The same start in the
+      ``macro`` bench voided its residual rows, whose denominator is the ``vdda`` current
+      at the operating point in sleep, so the ``macro`` bench still starts in sleep.
+   7. Changing ``trtol`` between two parts of one transient (``stop``, ``option``,
+      ``resume``): ngspice kept the first tolerance. A 1 ns step limit in the model's
+      modes deck: 19% faster, but the hold current on ``vdd`` moved by 8% and the one on
+      ``vdda`` changed sign; ``trtol=1`` with the 2 ns limit was slower and moved them by
+      5% and 23%. All dropped.
+
 Crossings
 ---------
 

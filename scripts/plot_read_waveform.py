@@ -25,7 +25,7 @@ def read_cycle(waves, source):
     if not len(selected):
         raise WaveError(f"{source}: {WORDLINE} never rises, so there is no read of word {WORD}")
     edges = crossings(time, waves["clk"], half)
-    # the word is written before it is read, so its wordline's last pulse is the read
+    # the wordline's last pulse is the read
     edges = edges[edges < selected[-1]]
     if not len(edges):
         raise WaveError(f"{source}: no rising clock edge before {WORDLINE} rises")

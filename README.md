@@ -11,7 +11,8 @@ The core is one drawn column (16 bitcells, precharge-equalizer, write driver, se
 amplifier and output latch), tiled 16 times. The column's layout is extracted for
 capacitance and simulated in the macro benches. The row decoder, input latches and header
 are still schematics (nfet_01v8 and pfet_01v8 only). The sequencer is SystemVerilog,
-co-simulated in ngspice and taken through the stock OpenROAD flow on sky130hd. A
+mapped by Yosys to the kit's `sky130_fd_sc_hd` cells, which every analog bench simulates at
+transistor level, and taken through the stock OpenROAD flow on sky130hd. A
 real-number SystemVerilog model of the macro, driven from Verilator, takes its figures
 from block runs at each corner and gives the supply tables of the datasheet,
 `doc/datasheet.rst`.
