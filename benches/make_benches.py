@@ -279,6 +279,23 @@ def write_bench(name, text):
     (OUT / f"{name}.sp").write_text(text)
 
 
+def wake_and_read(host, restart, held_word, expect):
+    """The clock restarts at restart and the wake request falls 0.2 ns after its first edge; the
+    held read is accepted at E2 and every other word is read after it. The edge after the last read."""
+    host.clock(restart, 2)
+    request_fall = restart + PERIOD + 0.2
+    host.set("sleep_req", request_fall, 0)
+    accept = restart + 4 * PERIOD
+    expect["wake"] = {"request_ns": request_fall, "edge_ns": accept, "word": CHECKER[held_word]}
+    expect["retention"].append((accept, CHECKER[held_word]))
+    edge = accept + PERIOD
+    for word in range(1, WORDS):
+        host.access(edge, False, word)
+        expect["retention"].append((edge, CHECKER[word]))
+        edge += PERIOD
+    return edge
+
+
 def macro_bench():
     # inputs leave at the falling edge, a break point already: launched 0.5 ns after the rising
     # edge they added one inside every access and 7% to the run's time points
@@ -322,17 +339,8 @@ def macro_bench():
 
     # the clock restarts two cycles before the wake request
     restart = PERIOD * round((sleep_end + 5.0) / PERIOD)
-    host.clock(restart, 2)
-    request_fall = restart + PERIOD + 0.2
-    host.set("sleep_req", request_fall, 0)
-    accept = restart + 4 * PERIOD
-    expect["wake"] = {"request_ns": request_fall, "edge_ns": accept, "word": CHECKER[held_word]}
-    expect["retention"].append((accept, CHECKER[held_word]))
-    edge = accept + PERIOD
-    for word in range(1, WORDS):
-        host.access(edge, False, word)
-        expect["retention"].append((edge, CHECKER[word]))
-        edge += PERIOD
+    edge = wake_and_read(host, restart, held_word, expect)
+    request_fall, accept = expect["wake"]["request_ns"], expect["wake"]["edge_ns"]
     expect["function"] += expect["retention"]
     host.launch(edge - PERIOD, en=0)
     last = host.clock(restart + 2 * PERIOD, int((edge - restart) / PERIOD) - 1)
@@ -405,18 +413,9 @@ def wake_bench():
 
     # the clock restarts two cycles before the wake request
     restart = 10.0
-    host.clock(restart, 2)
-    request_fall = restart + PERIOD + 0.2
-    host.set("sleep_req", request_fall, 0)
     wake_edge = restart + 2 * PERIOD
-    accept = restart + 4 * PERIOD
-    expect["wake"] = {"request_ns": request_fall, "edge_ns": accept, "word": CHECKER[held_word]}
-    expect["retention"].append((accept, CHECKER[held_word]))
-    edge = accept + PERIOD
-    for word in range(1, WORDS):
-        host.access(edge, False, word)
-        expect["retention"].append((edge, CHECKER[word]))
-        edge += PERIOD
+    edge = wake_and_read(host, restart, held_word, expect)
+    request_fall, accept = expect["wake"]["request_ns"], expect["wake"]["edge_ns"]
     host.launch(edge - PERIOD, en=0)
     last = host.clock(restart + 2 * PERIOD, int((edge - restart) / PERIOD) - 1)
     stop = last + PERIOD
@@ -470,12 +469,8 @@ def slowest(names, result):
     return "\n".join(lines)
 
 
-def hold_bench():
-    """Back-to-back writes and reads with every input launched at the clock's 50% point."""
-    host = Host(launch=0.0)
-    ics = active_start(host)
-    edge = 5.0 + PERIOD
-    words = [(5, 0x5A5A), (10, 0xA5A5), (6, 0x0FF0), (9, 0xF00F)]
+def back_to_back(host, edge, words):
+    """Each word written and then each read, one access a cycle from edge: the reads and the stop time."""
     for k, (word, data) in enumerate(words):
         host.access(edge + k * PERIOD, True, word, data)
     reads = []
@@ -485,12 +480,16 @@ def hold_bench():
         reads.append((at, data))
     host.launch(reads[-1][0], en=0)
     last = host.clock(5.0, int((reads[-1][0] - 5.0) / PERIOD) + 2)
-    stop = last + PERIOD
-    text = f"""solsleepram hold: writes and reads back to back, every input launched at the clock's 50% point
+    return reads, last + PERIOD
+
+
+def back_to_back_deck(name, title, host_note, host, reads, stop, figures=""):
+    ics = active_start(host)
+    text = f"""solsleepram {name}: {title}
 {HEADER}
 
 {common()}
-* host: each input changes as the edge that accepts the previous access crosses 50%
+{host_note}
 {host.sources()}
 
 * operating point in the active state
@@ -502,53 +501,30 @@ save clk v(supply) {dout_probes()}
 tran 0.2n {stop:.1f}n 0 2n
 let supply = v(supply)[0]
 {read_checks(reads, "errors")}
-echo "errors = $&errors"
+{figures}echo "errors = $&errors"
 .endc
 .end
 """
-    write_bench("hold", text)
+    write_bench(name, text)
+
+
+def hold_bench():
+    """Back-to-back writes and reads with every input launched at the clock's 50% point."""
+    host = Host(launch=0.0)
+    reads, stop = back_to_back(host, 5.0 + PERIOD, [(5, 0x5A5A), (10, 0xA5A5), (6, 0x0FF0), (9, 0xF00F)])
+    back_to_back_deck("hold", "writes and reads back to back, every input launched at the clock's 50% point",
+                      "* host: each input changes as the edge that accepts the previous access crosses 50%",
+                      host, reads, stop)
 
 
 def setup_bench():
     """Back-to-back writes and reads with every input launched the stated setup time before its edge."""
     host = Host(launch=PERIOD - SETUP)
-    ics = active_start(host)
-    edge = 5.0
-    words = [(4, 0x3C3C), (5, 0xC3C3), (11, 0x9669), (10, 0x6996)]
-    for k, (word, data) in enumerate(words):
-        host.access(edge + k * PERIOD, True, word, data)
-    reads = []
-    for k, (word, data) in enumerate(words):
-        at = edge + (len(words) + k) * PERIOD
-        host.access(at, False, word)
-        reads.append((at, data))
-    host.launch(reads[-1][0], en=0)
-    last = host.clock(5.0, int((reads[-1][0] - 5.0) / PERIOD) + 2)
-    stop = last + PERIOD
-    text = f"""solsleepram setup: writes and reads back to back, every input launched {SETUP:g} ns before its edge
-{HEADER}
-
-{common()}
-* host: each input changes {SETUP:g} ns before the edge that accepts it, and holds until
-* {SETUP:g} ns before the next
-{host.sources()}
-
-* operating point in the active state
-{ics}
-
-.control
-{CONTROL}
-save clk v(supply) {dout_probes()}
-tran 0.2n {stop:.1f}n 0 2n
-let supply = v(supply)[0]
-{read_checks(reads, "errors")}
-let setup_ns = {SETUP:g}
-echo "setup_ns = $&setup_ns"
-echo "errors = $&errors"
-.endc
-.end
-"""
-    write_bench("setup", text)
+    reads, stop = back_to_back(host, 5.0, [(4, 0x3C3C), (5, 0xC3C3), (11, 0x9669), (10, 0x6996)])
+    back_to_back_deck("setup", f"writes and reads back to back, every input launched {SETUP:g} ns before its edge",
+                      f"* host: each input changes {SETUP:g} ns before the edge that accepts it, and holds until\n"
+                      f"* {SETUP:g} ns before the next",
+                      host, reads, stop, f'let setup_ns = {SETUP:g}\necho "setup_ns = $&setup_ns"\n')
 
 
 def read_bench():

@@ -11,7 +11,7 @@ changes, and a read issued before sleep is accepted two cycles after the wake re
 Every figure below names its origin: the extracted column (the drawn column's layout,
 extracted for capacitance, with the row decoder, input latches and header as schematics),
 the schematic bitcell, the behavioural model, or the routed sequencer. Unless a figure
-names another run it comes from the landing run, one ``.ci/run`` on a clean clone, which
+names another run it comes from one ``.ci/run`` on a clean clone of commit 51b527d, which
 ran every bench at the corners below.
 
 Block diagram
@@ -111,11 +111,14 @@ precharge is back on. At the falling edge the bitlines precharge and equalize.
 The plot shows one read of word 12 (data FFFF) on the whole-macro ``read`` bench at ss,
 1.62 V, 0 C, with the extracted column: clock, wordline 12 and ``sae``, column 0's
 bitlines, and ``dout0``. It was made by ``make plots`` from a ``signoff sim`` run of that
-bench, whose access time (1.80 ns) is the landing run's.
+bench, which starts active with 0000 and FFFF stored; the plot was drawn before the read
+path's repairs (F9, F10 in ``doc/design_review.rst``) and shows the earlier read of 1.80 ns.
 
 Read access is taken from ``clk`` at 50% to the slowest ``dout`` bit at 50%, rising and
-falling, both data polarities. At ss, 0 C the rising ``dout`` takes 1.80 ns and the falling
-1.70 ns; at ss, 85 C the slower reads 1.76 ns.
+falling, both data polarities. At ss, 0 C the rising ``dout`` takes 1.440 ns and the
+falling 1.428 ns; at ss, 85 C the slower, falling, takes 1.451 ns. At tt it is 0.982 ns. The
+low bitline falls 279 mV below ``vdda`` in a read at ss, 0 C, with a split of 218 mV at
+``sae``, and 576 mV at tt with 383 mV at ``sae``.
 
 Sleep and wake
 --------------
@@ -137,10 +140,11 @@ header, E1 enters active and raises ``ready``, and the first access is accepted 
 output latches keep their word through sleep, so ``dout`` shows it again from E1.
 
 The wake count is one cycle, chosen from the slow-corner wake simulation. At ss, 1.62 V the
-rail and column 0's bitlines are back within 50 mV of ``vdda`` 2.45 ns after E0 at 0 C and
-1.99 ns at 85 C (row ``wake_recovery``, limit 3.3 ns). The first access at E2 comes 10 ns
-after E0, so recovery leaves 7.55 ns of the wake cycle at the slowest case. A request that
-leaves the host just after the edge before E0 gives a wake time of 16.60 ns at ss, 0 C,
+rail and column 0's bitlines are back within 50 mV of ``vdda`` 2.50 ns after E0 at 0 C and
+1.95 ns at 85 C (row ``wake_recovery``, limit 3.3 ns). The first access at E2 comes 10 ns
+after E0, so recovery leaves 7.50 ns of the wake cycle at the slowest case. A request that
+leaves the host 0.2 ns after the edge before E0 gives a wake time of 16.26 ns at ss, 0 C
+(``wake`` bench, which starts in sleep at its settled operating point),
 against 20 ns.
 
 .. image:: sleep_rail.png
@@ -170,7 +174,7 @@ low, with the checkerboard stored. From the ``sleep`` bench at ff, 1.98 V, 85 C:
 current                     sleep     ungated hold
 =========================== ========= ===================
 array (``vdda`` pin)        63 nA     1241 nA
-whole macro (both pins)     5.39 uA   7.39 uA
+whole macro (both pins)     7.14 uA   8.70 uA
 =========================== ========= ===================
 
 The model's table below gives the same currents at every corner. The ratio of the array's
@@ -180,18 +184,14 @@ the whole macro's current in sleep. The sleep rail sits at 1.267 V at ff, 1.211 
 and 1.020 V at ss.
 
 Active power at tt, 1.8 V, 27 C, with alternating reads and writes of alternating data at
-200 MHz, is 0.989 mW from both pins (0.630 mW from ``vdd`` and 0.360 mW from ``vdda``) on
-the extracted column. The sequencer is co-simulated as RTL in that bench and draws nothing
-there. The routed sequencer draws 0.045 mW at the typical Liberty corner under the same
-workload (clock only, an OpenROAD session on the flow's routed result with the inputs held,
-``doc/design_notes.rst``) and 0.081 mW with the flow's default activity (the landing run's
-``sequencer_flow``), so the macro with its sequencer comes to 1.034 mW, above the specification's 1 mW.
-This is listed as open.
+200 MHz, is 0.957 mW from both pins (0.649 mW from ``vdd`` and 0.307 mW from ``vdda``) on
+the extracted column, with the sequencer's standard cells simulated at transistor level in
+the same bench.
 
-The peak ``vdda`` current on wake, the in-rush as the header closes, is 1.59 mA at ff,
-85 C, the largest of the landing run's macro runs. An earlier CI run of the same circuit
-(commit 55ed688), which also ran tt at 0 C, read 1.82 mA there, the largest over every
-corner at 0 C and 85 C.
+The peak ``vdda`` current on wake, the in-rush as the header closes, is 1.52 mA at ff,
+85 C, the largest of the ``macro`` bench's runs at the five corners. The ``wake`` bench at
+ss reads 1.35 mA on ``vdda`` and 0.51 mA on ``vdd`` at 0 C. An earlier CI run (commit
+55ed688), which also ran tt at 0 C, read 1.82 mA there.
 
 Figures per corner
 ------------------
@@ -222,11 +222,11 @@ the transistors' (row ``model_agreement``, limit 10%).
 
 .. include:: datasheet_model.rst
 
-The model's read access is within 1.5% of the transistors' at every corner, and its wake
-within 0.1 ns of the ``macro`` bench's (16.58 ns against 16.60 ns at ss, 0 C). Its sleep
-and hold currents of the array at ff (62.7 nA and 1246.5 nA) are within 0.5% of the
-``sleep`` bench's. Its active power at tt is 0.935 mW against the ``power`` bench's
-0.989 mW, since its read path holds the input latches only as their clock load.
+The model's read access is within 0.5% of the transistors' at every corner, and its wake
+within 0.1 ns of the ``wake`` bench's (16.24 ns against 16.26 ns at ss, 0 C). Its sleep
+and hold currents of the array at ff (62.7 nA and 1246.6 nA) are within 0.5% of the
+``sleep`` bench's. Its active power at tt is 0.891 mW against the ``power`` bench's
+0.957 mW, since its read path holds the input latches only as their clock load.
 
 Over supply the model gives the tables below, from ``make characterise``, which reruns the
 block runs at each corner and supply (without the whole-macro read) and the model on them.

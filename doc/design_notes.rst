@@ -927,11 +927,26 @@ CI time
       ``power`` (0.9565 mW against 0.9611 mW) met their rows. Kept. The same start in the
       ``macro`` bench voided its residual rows, whose denominator is the ``vdda`` current
       at the operating point in sleep, so the ``macro`` bench still starts in sleep.
+      ``reltol`` at 2e-3 in the ``macro`` bench alone moved its residual at ss from 0.397%
+      to 0.604% and its in-rush by 10%, and was dropped as well.
    7. Changing ``trtol`` between two parts of one transient (``stop``, ``option``,
       ``resume``): ngspice kept the first tolerance. A 1 ns step limit in the model's
       modes deck: 19% faster, but the hold current on ``vdd`` moved by 8% and the one on
       ``vdda`` changed sign; ``trtol=1`` with the 2 ns limit was slower and moved them by
       5% and 23%. All dropped.
+
+   With attempts 1, 4, 5 and 6 a ``.ci/run`` on a clean clone of commit 51b527d took
+   112.0 CPU-minutes (6481 s user, 238 s system) and 18 minutes 44 seconds on 8 cores, and
+   ended in ``SIGNOFF PASS`` for both configurations. The run of commit 24a1bf3, with
+   attempt 1 alone, had taken 106.4 CPU-minutes, 5% less, so the machine's spread from run
+   to run is as large as what attempts 4 to 6 saved. One ``sense_offset`` sample took 7.3 s alone, 7.2 to 8.3 s
+   two at a time, about 9.4 s four or six at a time and 8.1 to 12.3 s eight at a time, so
+   on 8 cores every simulation takes about 35% more CPU time than alone. CPU times of the
+   changed benches, by ``signoff sim`` on a loaded machine: ``read`` at ss 134 s for two
+   runs, ``hold`` 131 s for two, ``setup`` 200 s for three, ``power`` 111 s, ``macro`` at
+   ff 401 s. The budget stays open in ``signoff/pending``: the ``macro`` bench's five runs
+   and the ``sense_offset`` bench's 120 samples, about half of the total, have no step or
+   tolerance left to trade without moving a row's figure.
 
 Crossings
 ---------

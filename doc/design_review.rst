@@ -219,7 +219,8 @@ keeps each finding, the fix taken, and the bench or test that now covers it. Ben
      - ``wloff`` rises from ``sae_b`` one stage after it, beside ``sae``. It opens a 12 um
        pfet header shared by the wordline drivers' output pfets and pulls the selected
        wordline down through a 1 um nfet in each driver. ``cut`` still rises with ``sae``.
-       The read swing at tt fell to 458 mV with 296 mV of split at ``sae``.
+       With the chain of F13, the read swing at tt is 576 mV with 383 mV of split at
+       ``sae`` (1.5 V before), and 279 mV with 218 mV at ss, 0 C.
      - ``read`` (``read_swing_mv`` printed at every corner it runs), ``power`` at tt
    * - F10
      - From the sense latch's decision to ``dout`` at 50% took 0.815 ns of the 1.80 ns

@@ -31,28 +31,28 @@ from block runs at each corner and gives the supply tables of the datasheet,
 
 ## Results
 
-All figures come from one run of `.ci/run` on a clean clone of commit 4dc4be0 (the landing
-run), which ran every bench at the corners of the specification and ended in
-`SIGNOFF PASS` for both configurations. The macro benches (`read`, `macro`, `power`,
-`hold`, `sleep`, `startup`) run the whole macro as transistors with the extracted column
-and the sequencer co-simulated; the one-cell benches run the bitcell's schematic, and
+All figures come from one run of `.ci/run` on a clean clone of commit 51b527d, which ran
+every bench at the corners of the specification and ended in `SIGNOFF PASS` for both
+configurations. The macro benches (`read`, `macro`, `wake`, `power`, `hold`, `setup`,
+`sleep`, `startup`) run the whole macro as transistors with the extracted column and the
+sequencer's standard cells; the one-cell benches run the bitcell's schematic, and
 `sense_offset` runs one extracted column with the decoder's schematic. The datasheet,
 `doc/datasheet.rst`, gives every row at every corner.
 
 | row | limit | figure | worst corner | netlist |
 |---|---|---|---|---|
 | function_tt (wrong bits read back) | 0 | 0 | tt | extracted column |
-| function, every corner | 0 | 0 | all five, and ss at 85 C | extracted column |
+| function, every corner | 0 | 0 | all five | extracted column |
 | retention, 1 us of sleep from the settled rail | 0 | 0 | all five | extracted column |
-| wake, request to first correct read | at most 20 ns | 16.60 ns | ss, 0 C | extracted column |
-| read_access, clock to `dout` | at most 3.5 ns (stretch 2.5) | 1.80 ns | ss, 0 C | extracted column |
+| wake, request to first correct read | at most 20 ns | 16.26 ns | ss, 0 C | extracted column |
+| read_access, clock to `dout` | at most 3.5 ns (stretch 2.5) | 1.451 ns | ss, 85 C | extracted column |
 | read_snm, 30 mismatch samples at each corner | at least 90 mV | 305.6 mV | sf, sample 18 | schematic bitcell |
 | hold_snm at the settled rail, 30 mismatch samples | at least 80 mV | 392.0 mV | ss, sample 5 | schematic bitcell |
 | sleep_ratio, `vdda` in sleep over ungated hold | at most 40% (stretch 25%) | 5.07% | ff, 85 C | extracted column |
-| power, 200 MHz alternating reads and writes | at most 1 mW | 0.989 mW | tt | extracted column, sequencer as RTL |
-| startup_rail, rail after the supply ramp | at most 5% | 3.94% | ss | extracted column |
+| power, 200 MHz alternating reads and writes | at most 1 mW | 0.957 mW | tt | extracted column, sequencer as cells |
+| startup_rail, rail after the supply ramp | at most 5% | 4.00% | ss | extracted column |
 | startup, wrong bits after the ramp | 0 | 0 | all five | extracted column |
-| model_agreement, model read access against the transistors | at most 10% | 1.48% | fs | model on block runs, extracted macro |
+| model_agreement, model read access against the transistors | at most 10% | 0.44% | ff | model on block runs, extracted macro |
 | sequencer_bench, failed checks | 0 | 0 of 26496 | | model with the RTL, Verilator |
 | sequencer_reset, unknown outputs after reset | 0 | 0 of 43 samples | | RTL, Icarus Verilog |
 | sequencer_routed, violations | 0 | 0 | | routed sky130hd netlist |
@@ -64,61 +64,65 @@ The project adds rows of its own for cases that the reviews raised:
 | row | limit | figure | worst corner | netlist |
 |---|---|---|---|---|
 | sleep_entry_edges, clock edges needed to reach sleep | exactly 2 | 2 | all five | extracted column |
-| settled_start, rail residual at the start of sleep | at most 5% | 0.52% | sf | extracted column |
-| settled_bitlines, bitline residual at the start of sleep | at most 5% | 1.43% | ss | extracted column |
-| wake_recovery, rail and bitlines back after the edge that closes the header | at most 3.3 ns | 2.45 ns | ss, 0 C | extracted column |
+| settled_start, rail residual at the start of sleep | at most 5% | 0.92% | sf | extracted column |
+| settled_bitlines, bitline residual at the start of sleep | at most 5% | 2.42% | sf | extracted column |
+| wake_recovery, rail and bitlines back after the edge that closes the header | at most 3.3 ns | 2.50 ns | ss, 0 C | extracted column |
+| read_access_fast, stretch: read access with `dout` driven from the set and reset path | at most 1.5 ns | 1.451 ns | ss, 85 C | extracted column |
 | sleep_ratio_low_vdd, sleep ratio with `vdd` 0.1 V below `vdda` | at most 40% | 4.27% | ff, 85 C, `vdd` 1.88 V | extracted column |
 | hold, wrong bits with every input changing at the clock's 50% point | 0 | 0 | ss and ff | extracted column |
+| setup and setup_fast, wrong bits with every input launched 1 ns before its edge | 0 | 0 | ss at 0 and 85 C, ff | extracted column |
 | sense_read, wrong reads of one column, 30 mismatch samples | 0 | 0 | ss and sf, 0 and 85 C | extracted column, schematic decoder |
-| sense_margin, split at `sae` less the amplifier's offset, 30 samples | at least 50 mV | 90.8 mV | ss, 0 C, sample 2 | extracted column, schematic decoder |
+| sense_margin, split at `sae` less the amplifier's offset, 30 samples | at least 50 mV | 93.5 mV | ss, 0 C, sample 14 | extracted column, schematic decoder |
+| sense_margin_spread, mean less three standard deviations of that margin | at least 50 mV | 92.4 mV | ss, 0 C | extracted column, schematic decoder |
 | write_trip, `bl` level that flips a selected cell, 30 samples | at least 300 mV | 548.6 mV | sf, 85 C, sample 1 | schematic bitcell |
 | write_errors, cell not written with `bl` at ground | 0 | 0 | sf, 0 and 85 C | schematic bitcell |
 
-Three planted faults are caught in the same run: a decoder alias (`function_tt`), the
-sense enable wired past its delay chain (`read_access` at ss, where reads return wrong
-bits), and a sequencer that skips the drain state (`sequencer_bench`). The column's
-n-well strapped to `vvdd` is caught by `signoff/column.toml`.
+Four planted faults are caught in the same run: a decoder alias (`setup_fast`, whose
+bench writes and reads the word that the alias leaves unselected), a sequencer that skips
+the drain state (`sequencer_bench`), and in `signoff/column.toml` the column's n-well
+strapped to `vvdd` (LVS) and the sense enable wired past its delay chain (`sense_margin`,
+which it takes below zero).
 
 `signoff/column.toml` ends in `SIGNOFF PASS` in the same run: DRC clean in Magic and the
 KLayout deck, LVS matched, capacitance extracted, and the `sense_offset` bench on the
-extracted column without mismatch reads no wrong read and a margin of at least 195.3 mV
+extracted column without mismatch reads no wrong read and a margin of at least 227.2 mV
 (ss) at tt, ss and ff.
 
-`SIGNOFF PASS` covers the rows of the configurations. Three items of the project's own
-stay open in `signoff/pending`, which CI prints:
+`SIGNOFF PASS` covers the rows of the configurations. Two items of the project's own stay
+open in `signoff/pending`, which CI prints:
 
 | item | figure |
 |---|---|
-| power of the macro with its sequencer | 1.034 mW against 1 mW: the bench's 0.989 mW, which co-simulates the sequencer as RTL, and 0.045 mW of the routed sequencer at the typical Liberty corner under the same workload (an OpenROAD session on the flow's routed result with the inputs held, doc/design_notes.rst) |
-| CI time | 230 CPU-minutes against a budget of 100 |
+| CI time | 112.0 CPU-minutes on 8 cores against a budget of 100 (below) |
 | sleep ratio at the cold slow crossing corner | 41.8% at ss, 1.62 V, 0 C with low wire RC (`make crossings`); the ratio is specified at ff, 85 C, where it reads 5.07% |
 
 Other figures of the same run, printed by the benches:
 
 | figure | value | corner |
 |---|---|---|
-| sleep rail `vvdd` | 1.267 V at 1.98 V, 1.211 V at 1.8 V, 1.020 V at 1.62 V | ff, tt, ss |
+| sleep rail `vvdd` | 1.267 V at 1.98 V, 1.020 V at 1.62 V | ff, ss |
 | `vdda` current, sleep and ungated hold | 63 nA and 1241 nA | ff, 85 C |
-| whole macro (`vdd` plus `vdda`), sleep and ungated hold | 5.39 uA and 7.39 uA | ff, 85 C |
-| sense paths' share of the `vdd` current in sleep (16 columns) | 10.1% | ff, 85 C |
+| whole macro (`vdd` plus `vdda`), sleep and ungated hold | 7.14 uA and 8.70 uA | ff, 85 C |
+| sense paths' share of the `vdd` current in sleep (16 columns) | 21.2% | ff, 85 C |
 | floating bitlines in sleep (column 0) | 1.975 V | ff, 85 C |
-| power split, `vdd` and `vdda` | 0.630 mW and 0.360 mW | tt |
-| peak `vdda` current on wake, largest of the landing run's macro runs | 1.59 mA | ff, 85 C |
-| the same at tt, 0 C, which the landing run no longer makes (column CI run, commit 55ed688, same circuit) | 1.82 mA | tt, 0 C |
-| read access, rising and falling `dout` | 1.80 ns and 1.70 ns | ss, 0 C |
-| model read access and active power | 1.782 ns and 0.715 mW at ss; 1.187 ns and 0.935 mW at tt | ss, tt |
+| power split, `vdd` and `vdda` | 0.649 mW and 0.307 mW | tt |
+| peak `vdda` current on wake, largest of the macro runs | 1.52 mA | ff, 85 C |
+| peak current on wake at ss (`wake` bench), `vdda` and `vdd` | 1.35 mA and 0.51 mA at 0 C, 0.78 mA and 0.55 mA at 85 C | ss |
+| read access, rising and falling `dout` | 1.440 ns and 1.428 ns at 0 C, 1.425 ns and 1.451 ns at 85 C | ss |
+| split at `sae` and read swing of the low bitline | 218 mV and 279 mV at ss, 0 C; 383 mV and 576 mV at tt (`make`) | ss, tt |
+| read access at tt (`make`) | 0.982 ns | tt |
+| model read access and active power | 1.439 ns and 0.692 mW at ss; 0.980 ns and 0.891 mW at tt | ss, tt |
 
-The landing run took 57 minutes 8 seconds of wall time on 8 cores and 230 CPU-minutes in
-all, against a budget of 100, so the budget is missed and listed in `signoff/pending`.
-The macro bench on the extracted column takes about 18 CPU-minutes a run against a budget
-of 8 for the longest run, and CI runs it nine times: once in `make` (tt at 27 C), seven
-times in `signoff run` (ss at 0 C twice, once for the rows at every corner and once for the
-rows at both temperature ends), and once more with the decoder-alias fault planted. The
-`model` bench takes about 5 CPU-minutes a corner, most of it in the operating point of the
-whole macro in sleep. `make characterise` made the datasheet's supply tables in a separate
-run of commit c719237, whose model bench differs from the landing commit's only in the
-checks that void a failed block run. An earlier `.ci/run` of c719237 gave the same table
-and took 250 CPU-minutes.
+The run took 18 minutes 44 seconds of wall time on 8 cores and 112.0 CPU-minutes (6481 s
+user and 238 s system), against a budget of 100, so the budget is missed and listed in
+`signoff/pending`. An earlier run of commit 24a1bf3 took 106.4 CPU-minutes. On this
+machine eight simulations at once each take about 35% more CPU time than one alone, so the
+figure falls with fewer cores. No whole-macro run takes more than about 7.5 CPU-minutes;
+the `macro` bench runs five times, once a corner, and takes about a third of the total,
+and the 120 mismatch samples of `sense_offset` about a fifth. The design notes give the
+profile and what was tried. `make characterise` made the datasheet's supply tables in a
+separate run of commit c719237, before the read path and the sequencer's cells changed the
+macro.
 
 ## Ports
 
@@ -196,7 +200,7 @@ the unknown state it gives is printed and not counted, and the next reset, asser
 the clock unknown, must clear it. A second instance holds `rst_n` low from time 0, which
 gives no falling edge, and its outputs must be known as well.
 
-The figures are the landing run's; the CPU times are from `signoff sim` runs of the two benches.
+The figures are those of the CI run above; the CPU times are from `signoff sim` runs of the two benches.
 
 | row | limit | figure | simulated | CPU time |
 |---|---|---|---|---|
