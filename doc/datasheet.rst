@@ -111,8 +111,9 @@ precharge is back on. At the falling edge the bitlines precharge and equalize.
 The plot shows one read of word 12 (data FFFF) on the whole-macro ``read`` bench at ss,
 1.62 V, 0 C, with the extracted column: clock, wordline 12 and ``sae``, column 0's
 bitlines, and ``dout0``. It was made by ``make plots`` from a ``signoff sim`` run of that
-bench, which starts active with 0000 and FFFF stored; the plot was drawn before the read
-path's repairs (F9, F10 in ``doc/design_review.rst``) and shows the earlier read of 1.80 ns.
+bench, which starts active with 0000 and FFFF stored, and its rising access time (1.44 ns)
+is the CI run's. The wordline falls right after ``sae`` rises, so the low bitline stops
+about 0.28 V below ``vdda``.
 
 Read access is taken from ``clk`` at 50% to the slowest ``dout`` bit at 50%, rising and
 falling, both data polarities. At ss, 0 C the rising ``dout`` takes 1.440 ns and the
@@ -151,8 +152,8 @@ against 20 ns.
    :alt: array rail through sleep at tt
 
 The plot shows ``vvdd`` against ``vdda`` entering and leaving sleep on the whole-macro
-``macro`` bench at tt, 1.8 V, 27 C, with the extracted column (``make plots``, from the run
-that ``make`` leaves). At entry the bench pulls ``vvdd`` to its settled level (1.211 V) for
+``macro`` bench at tt, 1.8 V, 27 C, with the extracted column (``make plots``, from a run of
+that bench of its own). At entry the bench pulls ``vvdd`` to its settled level (1.211 V) for
 4 ns and then releases it, in place of the clamp's tens of microseconds; the header closes
 1020 ns later.
 
@@ -231,8 +232,8 @@ and hold currents of the array at ff (62.7 nA and 1246.6 nA) are within 0.5% of 
 Over supply the model gives the tables below, from ``make characterise``, which reruns the
 block runs at each corner and supply (without the whole-macro read) and the model on them.
 They are records of the model, not of the transistors, and were made by one ``make
-characterise`` run of commit c719237, whose model bench differs from the landing
-commit's only in the checks that void a failed block run. It took 134 CPU-minutes.
+characterise`` run of commit 93077c1, whose circuit and model bench are those of the CI
+run above. It took 6 minutes on five simulations at a time.
 
 .. include:: model_table.rst
 

@@ -32,7 +32,11 @@ whole runs:
        benches and flow, and three faults
    * - landing run
      - ``.ci/run`` on a clean clone of commit 4dc4be0, which adds the model bench's checks
-       on a failed block run, with the same figures; the README and the datasheet give them
+       on a failed block run, with the same figures
+   * - read-path CI run
+     - ``.ci/run`` on a clean clone of commit 51b527d, with the read path's repairs, the
+       sequencer as standard cells and the shorter benches; the README and the datasheet
+       give its figures
 
 Clamp window
 ------------

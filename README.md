@@ -121,8 +121,7 @@ figure falls with fewer cores. No whole-macro run takes more than about 7.5 CPU-
 the `macro` bench runs five times, once a corner, and takes about a third of the total,
 and the 120 mismatch samples of `sense_offset` about a fifth. The design notes give the
 profile and what was tried. `make characterise` made the datasheet's supply tables in a
-separate run of commit c719237, before the read path and the sequencer's cells changed the
-macro.
+separate run of commit 93077c1, whose circuit is the CI run's.
 
 ## Ports
 
