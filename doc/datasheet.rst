@@ -266,10 +266,11 @@ Layout
 .. image:: column_layout.png
    :alt: drawn column
 
-The drawn column (``layout/column.tcl``, Magic with the kit's device generators) is 4.4 um
-wide and covers 423.05 um²: 16 bitcells mirrored in pairs with their n-well tied to
-``vdda``, the precharge-equalizer above the array, and the write driver, sense amplifier
-(its latch pair as a common-centroid cross-quad) and output latch below it. Its DRC is
+The drawn column (``layout/column.tcl``, Magic with the kit's device generators) is placed
+at a pitch of 4.4 um and is 94.01 um tall, so it takes 413.6 um² in the array: 16 bitcells
+mirrored in pairs with their n-well tied to ``vdda``, the precharge-equalizer above the
+array, and the write driver, sense amplifier (its nfet latch pair as a common-centroid
+cross-quad, its two pfets side by side) and output latch below it. Its DRC is
 clean in Magic and in the KLayout deck and its LVS matches (``signoff/column.toml``). The
 macro's other blocks are not drawn, so there is no macro area.
 
@@ -281,9 +282,9 @@ Not yet verified
 * ``vdd`` above ``vdda`` was not simulated; the benches put ``vdd`` 0.1 V below ``vdda``
   at ff only.
 * No shorter input setup than 1 ns was searched.
-* The macro's power with its sequencer misses 1 mW (above).
 * The ngspice benches simulate the sequencer's mapped cells, not its routed netlist with
   port buffers, hold-delay cells, clock tree and wire.
 * The sleep ratio at ss, 1.62 V, 0 C with low wire RC, outside the specification's corner
   for that row, reads 41.8% (``make crossings``).
-* CI takes more CPU time than the specification's budget (``signoff/pending``).
+* CI takes more CPU time than its budget of 100 CPU-minutes on 8 cores
+  (``signoff/pending``).
