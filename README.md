@@ -117,9 +117,9 @@ The run took 18 minutes 44 seconds of wall time on 8 cores and 112.0 CPU-minutes
 user and 238 s system), against a budget of 100, so the budget is missed and listed in
 `signoff/pending`. An earlier run of commit 24a1bf3 took 106.4 CPU-minutes. On this
 machine eight simulations at once each take about 35% more CPU time than one alone, so the
-figure falls with fewer cores. No whole-macro run takes more than about 7.5 CPU-minutes;
-the `macro` bench runs five times, once a corner, and takes about a third of the total,
-and the 120 mismatch samples of `sense_offset` about a fifth. The design notes give the
+figure falls with fewer cores. A `macro` run took 7.3 to 7.5 CPU-minutes in a profile at
+three simulations at a time; the bench runs five times, once a corner, and takes about a
+third of the total, and the 120 mismatch samples of `sense_offset` about a fifth. The design notes give the
 profile and what was tried. `make characterise` made the datasheet's supply tables in a
 separate run of commit 93077c1, whose circuit is the CI run's.
 
