@@ -945,7 +945,9 @@ CI time
    attempt 1 alone, had taken 106.4 CPU-minutes, 5% less, so the machine's spread from run
    to run is as large as what attempts 4 to 6 saved. One ``sense_offset`` sample took 7.3 s alone, 7.2 to 8.3 s
    two at a time, about 9.4 s four or six at a time and 8.1 to 12.3 s eight at a time, so
-   on 8 cores every simulation takes about 35% more CPU time than alone. CPU times of the
+   on 8 cores every simulation takes about 35% more CPU time than alone. The same commit's
+   ``.ci/run`` held to two cores by ``taskset`` took 90.3 CPU-minutes (5272 s user, 148 s
+   system) and 46 minutes 42 seconds, with both configurations in ``SIGNOFF PASS``. CPU times of the
    changed benches, by ``signoff sim`` on a loaded machine: ``read`` at ss 134 s for two
    runs, ``hold`` 131 s for two, ``setup`` 200 s for three, ``power`` 111 s, ``macro`` at
    ff 401 s. The budget stays open in ``signoff/pending``: the ``macro`` bench's five runs

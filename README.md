@@ -93,7 +93,7 @@ open in `signoff/pending`, which CI prints:
 
 | item | figure |
 |---|---|
-| CI time | 112.0 CPU-minutes on 8 cores against a budget of 100 (below) |
+| CI time | 112.0 CPU-minutes on 8 cores against a budget of 100, 90.3 on two cores (below) |
 | sleep ratio at the cold slow crossing corner | 41.8% at ss, 1.62 V, 0 C with low wire RC (`make crossings`); the ratio is specified at ff, 85 C, where it reads 5.07% |
 
 Other figures of the same run, printed by the benches:
@@ -117,7 +117,9 @@ The run took 18 minutes 44 seconds of wall time on 8 cores and 112.0 CPU-minutes
 user and 238 s system), against a budget of 100, so the budget is missed and listed in
 `signoff/pending`. An earlier run of commit 24a1bf3 took 106.4 CPU-minutes. On this
 machine eight simulations at once each take about 35% more CPU time than one alone, so the
-figure falls with fewer cores. A `macro` run took 7.3 to 7.5 CPU-minutes in a profile at
+figure falls with fewer cores: the same commit's `.ci/run` held to two cores (`taskset`,
+so `make` runs two jobs) took 90.3 CPU-minutes (5272 s user and 148 s system) and 46
+minutes 42 seconds, and ended in `SIGNOFF PASS` for both configurations. A `macro` run took 7.3 to 7.5 CPU-minutes in a profile at
 three simulations at a time; the bench runs five times, once a corner, and takes about a
 third of the total, and the 120 mismatch samples of `sense_offset` about a fifth. The design notes give the
 profile and what was tried. `make characterise` made the datasheet's supply tables in a
