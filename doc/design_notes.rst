@@ -947,7 +947,9 @@ CI time
    two at a time, about 9.4 s four or six at a time and 8.1 to 12.3 s eight at a time, so
    on 8 cores every simulation takes about 35% more CPU time than alone. The same commit's
    ``.ci/run`` held to two cores by ``taskset`` took 90.3 CPU-minutes (5272 s user, 148 s
-   system) and 46 minutes 42 seconds, with both configurations in ``SIGNOFF PASS``. CPU times of the
+   system) and 46 minutes 42 seconds, with both configurations in ``SIGNOFF PASS``. A
+   ``.ci/run`` of commit ef0b5bd, with the same benches, gave the same figures in
+   104.2 CPU-minutes and 17 minutes 18 seconds on 8 cores. CPU times of the
    changed benches, by ``signoff sim`` on a loaded machine: ``read`` at ss 134 s for two
    runs, ``hold`` 131 s for two, ``setup`` 200 s for three, ``power`` 111 s, ``macro`` at
    ff 401 s. The budget stays open in ``signoff/pending``: the ``macro`` bench's five runs

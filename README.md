@@ -115,7 +115,9 @@ Other figures of the same run, printed by the benches:
 
 The run took 18 minutes 44 seconds of wall time on 8 cores and 112.0 CPU-minutes (6481 s
 user and 238 s system), against a budget of 100, so the budget is missed and listed in
-`signoff/pending`. An earlier run of commit 24a1bf3 took 106.4 CPU-minutes. On this
+`signoff/pending`. An earlier run of commit 24a1bf3 took 106.4 CPU-minutes, and a run of
+commit ef0b5bd, which changes only documents and the bench generator's code (the same
+benches), gave the same figures in 104.2 CPU-minutes and 17 minutes 18 seconds. On this
 machine eight simulations at once each take about 35% more CPU time than one alone, so the
 figure falls with fewer cores: the same commit's `.ci/run` held to two cores (`taskset`,
 so `make` runs two jobs) took 90.3 CPU-minutes (5272 s user and 148 s system) and 46
