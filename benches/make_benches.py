@@ -492,8 +492,9 @@ def back_to_back_deck(name, title, host_note, host, reads, stop, figures=""):
 {host_note}
 {host.sources()}
 
-* operating point in the active state
+* operating point in the active state with the checkerboard stored
 {ics}
+{nodesets(CHECKER)}
 
 .control
 {CONTROL}
@@ -738,8 +739,9 @@ def power_bench():
 * host
 {host.sources()}
 
-* operating point in the active state
+* operating point in the active state with the checkerboard stored
 {ics}
+{nodesets(CHECKER)}
 
 .control
 {CONTROL}

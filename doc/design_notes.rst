@@ -956,6 +956,16 @@ CI time
    and the ``sense_offset`` bench's 120 samples, about half of the total, have no step or
    tolerance left to trade without moving a row's figure.
 
+Cells at the symmetric point in the operating point
+   The ``hold``, ``setup`` and ``power`` benches stored no pattern, so their operating point
+   put every cell at its symmetric point: both nodes at 0.69 V at tt with the header closed,
+   and at 0.36 V in sleep before these benches started active. A hand run of the ``power``
+   deck showed the cells leaving it within 2 ns, all to the same state, and the benches read
+   no wrong bit, but the start rested on the solver's rounding. They now store the
+   checkerboard through the operating point like the other macro benches. ``power`` at tt
+   read 0.9632 mW against 0.9565 mW, since the unselected cells now hold the checkerboard
+   instead of all ones, and ``hold`` and ``setup`` read no wrong bit (``signoff sim``).
+
 Crossings
 ---------
 
