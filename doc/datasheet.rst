@@ -11,7 +11,7 @@ changes, and a read issued before sleep is accepted two cycles after the wake re
 Every figure below names its origin: the extracted column (the drawn column's layout,
 extracted for capacitance, with the row decoder, input latches and header as schematics),
 the schematic bitcell, the behavioural model, or the routed sequencer. Unless a figure
-names another run it comes from one ``.ci/run`` on a clean clone of commit 51b527d, which
+names another run it comes from one ``.ci/run`` on a clean clone of commit da4b0b3, which
 ran every bench at the corners below.
 
 Block diagram
@@ -185,7 +185,7 @@ the whole macro's current in sleep. The sleep rail sits at 1.267 V at ff, 1.211 
 and 1.020 V at ss.
 
 Active power at tt, 1.8 V, 27 C, with alternating reads and writes of alternating data at
-200 MHz, is 0.957 mW from both pins (0.649 mW from ``vdd`` and 0.307 mW from ``vdda``) on
+200 MHz, is 0.963 mW from both pins (0.653 mW from ``vdd`` and 0.310 mW from ``vdda``) on
 the extracted column, with the sequencer's standard cells simulated at transistor level in
 the same bench.
 
@@ -227,7 +227,7 @@ The model's read access is within 0.5% of the transistors' at every corner, and 
 within 0.1 ns of the ``wake`` bench's (16.24 ns against 16.26 ns at ss, 0 C). Its sleep
 and hold currents of the array at ff (62.7 nA and 1246.6 nA) are within 0.5% of the
 ``sleep`` bench's. Its active power at tt is 0.891 mW against the ``power`` bench's
-0.957 mW, since its read path holds the input latches only as their clock load.
+0.963 mW, since its read path holds the input latches only as their clock load.
 
 Over supply the model gives the tables below, from ``make characterise``, which reruns the
 block runs at each corner and supply (without the whole-macro read) and the model on them.

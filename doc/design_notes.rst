@@ -35,8 +35,11 @@ whole runs:
        on a failed block run, with the same figures
    * - read-path CI run
      - ``.ci/run`` on a clean clone of commit 51b527d, with the read path's repairs, the
-       sequencer as standard cells and the shorter benches; the README and the datasheet
-       give its figures
+       sequencer as standard cells and the shorter benches
+   * - last CI run
+     - ``.ci/run`` on a clean clone of commit da4b0b3, the same with a pattern stored in the
+       ``hold``, ``setup`` and ``power`` benches; the README and the datasheet give its
+       figures
 
 Clamp window
 ------------
@@ -949,7 +952,10 @@ CI time
    ``.ci/run`` held to two cores by ``taskset`` took 90.3 CPU-minutes (5272 s user, 148 s
    system) and 46 minutes 42 seconds, with both configurations in ``SIGNOFF PASS``. A
    ``.ci/run`` of commit ef0b5bd, with the same benches, gave the same figures in
-   104.2 CPU-minutes and 17 minutes 18 seconds on 8 cores. CPU times of the
+   104.2 CPU-minutes and 17 minutes 18 seconds on 8 cores, and one of commit da4b0b3, with
+   the pattern stored in the ``hold``, ``setup`` and ``power`` benches (below), took
+   117.6 CPU-minutes and 19 minutes 51 seconds, with ``power`` at 0.9632 mW and every other
+   figure the same. That run's figures are the ones the README and the datasheet give. CPU times of the
    changed benches, by ``signoff sim`` on a loaded machine: ``read`` at ss 134 s for two
    runs, ``hold`` 131 s for two, ``setup`` 200 s for three, ``power`` 111 s, ``macro`` at
    ff 401 s. The budget stays open in ``signoff/pending``: the ``macro`` bench's five runs

@@ -31,7 +31,7 @@ from block runs at each corner and gives the supply tables of the datasheet,
 
 ## Results
 
-All figures come from one run of `.ci/run` on a clean clone of commit 51b527d, which ran
+All figures come from one run of `.ci/run` on a clean clone of commit da4b0b3, which ran
 every bench at the corners of the specification and ended in `SIGNOFF PASS` for both
 configurations. The macro benches (`read`, `macro`, `wake`, `power`, `hold`, `setup`,
 `sleep`, `startup`) run the whole macro as transistors with the extracted column and the
@@ -49,7 +49,7 @@ sequencer's standard cells; the one-cell benches run the bitcell's schematic, an
 | read_snm, 30 mismatch samples at each corner | at least 90 mV | 305.6 mV | sf, sample 18 | schematic bitcell |
 | hold_snm at the settled rail, 30 mismatch samples | at least 80 mV | 392.0 mV | ss, sample 5 | schematic bitcell |
 | sleep_ratio, `vdda` in sleep over ungated hold | at most 40% (stretch 25%) | 5.07% | ff, 85 C | extracted column |
-| power, 200 MHz alternating reads and writes | at most 1 mW | 0.957 mW | tt | extracted column, sequencer as cells |
+| power, 200 MHz alternating reads and writes | at most 1 mW | 0.963 mW | tt | extracted column, sequencer as cells |
 | startup_rail, rail after the supply ramp | at most 5% | 4.00% | ss | extracted column |
 | startup, wrong bits after the ramp | 0 | 0 | all five | extracted column |
 | model_agreement, model read access against the transistors | at most 10% | 0.44% | ff | model on block runs, extracted macro |
@@ -93,7 +93,7 @@ open in `signoff/pending`, which CI prints:
 
 | item | figure |
 |---|---|
-| CI time | 112.0 CPU-minutes on 8 cores against a budget of 100, 90.3 on two cores (below) |
+| CI time | 117.6 CPU-minutes on 8 cores against a budget of 100, 90.3 on two cores for commit 51b527d (below) |
 | sleep ratio at the cold slow crossing corner | 41.8% at ss, 1.62 V, 0 C with low wire RC (`make crossings`); the ratio is specified at ff, 85 C, where it reads 5.07% |
 
 Other figures of the same run, printed by the benches:
@@ -105,7 +105,7 @@ Other figures of the same run, printed by the benches:
 | whole macro (`vdd` plus `vdda`), sleep and ungated hold | 7.14 uA and 8.70 uA | ff, 85 C |
 | sense paths' share of the `vdd` current in sleep (16 columns) | 21.2% | ff, 85 C |
 | floating bitlines in sleep (column 0) | 1.975 V | ff, 85 C |
-| power split, `vdd` and `vdda` | 0.649 mW and 0.307 mW | tt |
+| power split, `vdd` and `vdda` | 0.653 mW and 0.310 mW | tt |
 | peak `vdda` current on wake, largest of the macro runs | 1.52 mA | ff, 85 C |
 | peak current on wake at ss (`wake` bench), `vdda` and `vdd` | 1.35 mA and 0.51 mA at 0 C, 0.78 mA and 0.55 mA at 85 C | ss |
 | read access, rising and falling `dout` | 1.440 ns and 1.428 ns at 0 C, 1.425 ns and 1.451 ns at 85 C | ss |
@@ -113,13 +113,15 @@ Other figures of the same run, printed by the benches:
 | read access at tt (`make`) | 0.982 ns | tt |
 | model read access and active power | 1.439 ns and 0.692 mW at ss; 0.980 ns and 0.891 mW at tt | ss, tt |
 
-The run took 18 minutes 44 seconds of wall time on 8 cores and 112.0 CPU-minutes (6481 s
-user and 238 s system), against a budget of 100, so the budget is missed and listed in
-`signoff/pending`. An earlier run of commit 24a1bf3 took 106.4 CPU-minutes, and a run of
-commit ef0b5bd, which changes only documents and the bench generator's code (the same
-benches), gave the same figures in 104.2 CPU-minutes and 17 minutes 18 seconds. On this
+The run took 19 minutes 51 seconds of wall time on 8 cores and 117.6 CPU-minutes (6837 s
+user and 222 s system), against a budget of 100, so the budget is missed and listed in
+`signoff/pending`. Earlier runs on 8 cores took 106.4 CPU-minutes (commit 24a1bf3),
+112.0 CPU-minutes and 18 minutes 44 seconds (commit 51b527d, whose figures differ from
+these only in `power`, 0.957 mW, before the `hold`, `setup` and `power` benches stored a
+pattern through their operating point) and 104.2 CPU-minutes and 17 minutes 18 seconds
+(commit ef0b5bd, the same benches as 51b527d). On this
 machine eight simulations at once each take about 35% more CPU time than one alone, so the
-figure falls with fewer cores: the same commit's `.ci/run` held to two cores (`taskset`,
+figure falls with fewer cores: the `.ci/run` of commit 51b527d held to two cores (`taskset`,
 so `make` runs two jobs) took 90.3 CPU-minutes (5272 s user and 148 s system) and 46
 minutes 42 seconds, and ended in `SIGNOFF PASS` for both configurations. A `macro` run took 7.3 to 7.5 CPU-minutes in a profile at
 three simulations at a time; the bench runs five times, once a corner, and takes about a
