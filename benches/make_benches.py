@@ -12,6 +12,8 @@ from pathlib import Path
 PERIOD = 5.0
 LAUNCH = 0.5
 SETUP = 1.0
+# stated setup of sleep_req and of the rst_n release, from make pin-timing
+REQUEST_SETUP = 0.5
 EDGE = 0.1
 WORDS = 16
 BITS = 16
@@ -483,7 +485,7 @@ def back_to_back(host, edge, words):
     return reads, last + PERIOD
 
 
-def back_to_back_deck(name, title, host_note, host, reads, stop, figures=""):
+def back_to_back_deck(name, title, host_note, host, reads, stop, figures="", saves=""):
     ics = active_start(host)
     text = f"""solsleepram {name}: {title}
 {HEADER}
@@ -498,7 +500,7 @@ def back_to_back_deck(name, title, host_note, host, reads, stop, figures=""):
 
 .control
 {CONTROL}
-save clk v(supply) {dout_probes()}
+save clk v(supply) {dout_probes()} {saves}
 tran 0.2n {stop:.1f}n 0 2n
 let supply = v(supply)[0]
 {read_checks(reads, "errors")}
@@ -519,33 +521,84 @@ def hold_bench():
 
 
 def setup_bench():
-    """Back-to-back writes and reads with every input launched the stated setup time before its edge."""
+    """Back-to-back writes and reads, a request cancelled in drain and one raised again in wake,
+    every input launched its stated setup time before its edge."""
     host = Host(launch=PERIOD - SETUP)
-    reads, stop = back_to_back(host, 5.0, [(4, 0x3C3C), (5, 0xC3C3), (11, 0x9669), (10, 0x6996)])
-    back_to_back_deck("setup", f"writes and reads back to back, every input launched {SETUP:g} ns before its edge",
-                      f"* host: each input changes {SETUP:g} ns before the edge that accepts it, and holds until\n"
-                      f"* {SETUP:g} ns before the next",
-                      host, reads, stop, f'let setup_ns = {SETUP:g}\necho "setup_ns = $&setup_ns"\n')
+    words = [(4, 0x3C3C), (5, 0xC3C3), (11, 0x9669), (10, 0x6996)]
+    for k, (word, data) in enumerate(words):
+        host.access(5.0 + k * PERIOD, True, word, data)
+    reads = []
+    edge = 5.0 + len(words) * PERIOD
+    for word, data in words:
+        host.access(edge, False, word)
+        reads.append((edge, data))
+        edge += PERIOD
+
+    # request cancelled in drain: seen at the edge of a read, which still reaches dout, and
+    # dropped before the next edge, which must return to active
+    cases = edge
+    host.set("sleep_req", edge - REQUEST_SETUP, 1)
+    host.access(edge, False, words[0][0])
+    reads.append((edge, words[0][1]))
+    host.set("sleep_req", edge + PERIOD - REQUEST_SETUP, 0)
+    edge += 2 * PERIOD
+    host.access(edge, True, 6, 0x5AA5)
+    edge += PERIOD
+    host.access(edge, False, 6)
+    reads.append((edge, 0x5AA5))
+
+    # request raised again in wake: drain, sleep with the clock running, the wake edge E0, then
+    # the request again before E1, which must return to sleep; a second wake reads back at E2
+    edge += PERIOD
+    host.set("sleep_req", edge - REQUEST_SETUP, 1)
+    host.set("sleep_req", edge + 2 * PERIOD - REQUEST_SETUP, 0)
+    host.set("sleep_req", edge + 3 * PERIOD - REQUEST_SETUP, 1)
+    host.set("sleep_req", edge + 4 * PERIOD - REQUEST_SETUP, 0)
+    edge += 6 * PERIOD
+    for word, data in ((6, 0x5AA5), (11, 0x9669)):
+        host.access(edge, False, word)
+        reads.append((edge, data))
+        edge += PERIOD
+    host.launch(reads[-1][0], en=0)
+    last = host.clock(5.0, int((reads[-1][0] - 5.0) / PERIOD) + 2)
+    stop = last + PERIOD
+
+    # ready high with sleep or iso high, at the sequencer's own outputs, in any cycle of the cases
+    checks = ["let illegal = (v(xmac.seq_ready) gt half) * ((v(xmac.seq_sleep) gt half) + (v(xmac.seq_iso) gt half) gt 0)",
+              "let illegal_states = 0"]
+    for k, at in enumerate(range(int(cases), int(stop), int(PERIOD))):
+        checks += [f"meas tran illegal_{k} max illegal from={at:.3f}n to={at + PERIOD:.3f}n",
+                   f"let illegal_states = illegal_states + (illegal_{k} gt 0.5)"]
+    figures = "\n".join(["let half = 0.5 * supply", *checks, f"let setup_ns = {SETUP:g}", f"let request_setup_ns = {REQUEST_SETUP:g}",
+                          echo(["setup_ns", "request_setup_ns", "illegal_states"])]) + "\n"
+    back_to_back_deck("setup", f"writes and reads back to back, a request cancelled in drain and one raised again in wake, "
+                      f"every input launched its setup time before its edge",
+                      f"* host: each input changes {SETUP:g} ns before the edge that accepts it, and sleep_req\n"
+                      f"* {REQUEST_SETUP:g} ns before the edge that takes it",
+                      host, reads, stop, figures, saves="v(xmac.seq_ready) v(xmac.seq_sleep) v(xmac.seq_iso)")
 
 
 def read_bench():
-    """Two reads of opposite data, each flipping every dout bit."""
-    # the macro starts active with 0000 and FFFF stored, so the reads begin at the first edge
+    """A write of 0000, then two reads of opposite data, each flipping every dout bit."""
+    # the macro starts active with FFFF stored in high_word. The first access writes 0000, so the
+    # timed read that follows finds one bitline of every column restored by the precharge from
+    # the write's full swing, the slower case; the second timed read follows a read
     host = Host()
     ics = active_start(host)
     low_word, high_word = 3, 12
-    pattern = [0x0000 if word == low_word else 0xFFFF if word == high_word else CHECKER[word] for word in range(WORDS)]
+    pattern = [0xFFFF if word == high_word else CHECKER[word] for word in range(WORDS)]
     edge = 5.0
-    reads = [(edge, low_word, 0x0000), (edge + PERIOD, high_word, 0xFFFF), (edge + 2 * PERIOD, low_word, 0x0000)]
+    host.access(edge, True, low_word, 0x0000)
+    reads = [(edge + PERIOD, high_word, 0xFFFF), (edge + 2 * PERIOD, low_word, 0x0000)]
     for at, word, _ in reads:
         host.access(at, False, word)
     host.launch(reads[-1][0], en=0)
-    last = host.clock(edge, len(reads) + 1)
+    last = host.clock(edge, len(reads) + 2)
     stop = last + PERIOD
 
     measures = []
     names = {}
-    for label, (at, _, data), direction in (("rise", reads[1], "rise"), ("fall", reads[2], "fall")):
+    for label, (at, _, data), direction in (("rise", reads[0], "rise"), ("fall", reads[1], "fall")):
         measures.append(latest(f"clk_{label}", "v(clk)=$&half rise=1", at - 1.0))
         names[label] = []
         for bit in range(BITS):
@@ -553,29 +606,34 @@ def read_bench():
             names[label].append(name)
             measures.append(latest(name, f"v(dout{bit})=$&half {direction}=1", at - 1.0))
 
-    # bitline of column 0 in the two measured reads: the split at sae and how far the low line
-    # falls in the high phase, before cut falls and the latch's low node shares its charge with it
-    for label, (at, _, data), low in (("rise", reads[1], "blb"), ("fall", reads[2], "bl")):
+    # bitline of column 0 in the two measured reads: the split at sae, how far the low line
+    # falls in the high phase, before cut falls and the latch's low node shares its charge with
+    # it, and how far it falls over the whole cycle, which the precharge restores
+    for label, (at, _, data), low in (("rise", reads[0], "blb"), ("fall", reads[1], "bl")):
         sign = "" if data else "-"
         measures += [f"meas tran split_{label} find bitline_split when v(xmac.sae)=$&half rise=1 td={at:.3f}n",
                      f"let split_{label}_mv = {sign}1e3 * split_{label}",
                      f"meas tran low_{label} min v(xmac.xcol0.{low}) from={at:.3f}n to={at + PERIOD / 2:.3f}n",
-                     f"let swing_{label}_mv = 1e3 * (vdda - low_{label})"]
+                     f"let swing_{label}_mv = 1e3 * (vdda - low_{label})",
+                     f"meas tran lowest_{label} min v(xmac.xcol0.{low}) from={at:.3f}n to={at + PERIOD:.3f}n",
+                     f"let restore_{label}_mv = 1e3 * (vdda - lowest_{label})"]
     measures += ["let sae_split_mv = split_rise_mv",
                  "if split_fall_mv < sae_split_mv", "  let sae_split_mv = split_fall_mv", "end",
                  "let read_swing_mv = swing_rise_mv",
-                 "if swing_fall_mv > read_swing_mv", "  let read_swing_mv = swing_fall_mv", "end"]
+                 "if swing_fall_mv > read_swing_mv", "  let read_swing_mv = swing_fall_mv", "end",
+                 "let restore_mv = restore_rise_mv",
+                 "if restore_fall_mv > restore_mv", "  let restore_mv = restore_fall_mv", "end"]
 
     # the read of high_word sets access_ns at ss, 0 C; its waveforms are drawn in doc/read_waveform.png
     inner = f"v(xmac.wl{high_word}) v(xmac.xcol0.bl) v(xmac.xcol0.blb) v(xmac.sae)"
-    text = f"""solsleepram read access: two reads of opposite data, clock edge to the slowest dout bit
+    text = f"""solsleepram read access: a write, then two reads of opposite data, clock edge to the slowest dout bit
 {HEADER}
 
 {common()}
-* host: read 0000 and FFFF in turn
+* host: write 0000, then read FFFF and 0000 in turn
 {host.sources()}
 
-* operating point in the active state with 0000 and FFFF stored
+* operating point in the active state with FFFF and the checkerboard stored
 {ics}
 {nodesets(pattern)}
 
@@ -600,7 +658,7 @@ end
 {read_checks([(at, data) for at, _, data in reads], "read_errors")}
 echo "read_errors = $&read_errors"
 if read_errors = 0
-{echo(["access_rise_ns", "access_fall_ns", "access_ns", "sae_split_mv", "read_swing_mv"])}
+{echo(["access_rise_ns", "access_fall_ns", "access_ns", "sae_split_mv", "read_swing_mv", "restore_mv"])}
 end
 wrdata read_waves.txt clk {inner} v(dout0)
 .endc

@@ -1,6 +1,7 @@
 * solsleepram row decoder and access control
 
-* control gates, sized at the instance
+* control gates, sized at the instance; the nand4's pull-ups on b and c (wpslow) serve edges
+* that are not timed
 .subckt rd_inv a y vdd vss wn=0.42 wp=0.84
 xmp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*0.29}
 + pd={2*(wp+0.29)} ps={2*(wp+0.29)}
@@ -33,6 +34,25 @@ xmnb n1 b n2 vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*
 xmnc n2 c vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*0.29}
 + pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends rd_nand3
+
+.subckt rd_nand4 a b c d y vdd vss wn=1.2 wp=0.84 wpslow=0.42
+xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*0.29}
++ pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wpslow} nf=1 ad={wpslow*0.29} as={wpslow*0.29}
++ pd={2*(wpslow+0.29)} ps={2*(wpslow+0.29)}
+xmpc y c vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wpslow} nf=1 ad={wpslow*0.29} as={wpslow*0.29}
++ pd={2*(wpslow+0.29)} ps={2*(wpslow+0.29)}
+xmpd y d vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*0.29}
++ pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmna y a n1 vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*0.29}
++ pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmnb n1 b n2 vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*0.29}
++ pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmnc n2 c n3 vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*0.29}
++ pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmnd n3 d vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*0.29}
++ pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends rd_nand4
 
 .subckt row_decoder clk a0 a0b a1 a1b a2 a2b a3 a3b en we web rdy sleep iso
 + lclk lclkb pre_b wen_b sae cut sleep_b
@@ -79,7 +99,11 @@ csaew sae vss 5f
 * hold the cut through a write until the precharge is back on, so that the sense nodes do not
 * follow the driven bitline down and leave the sense outputs' inverters near mid-rail
 xwcut wracc pre_b wcut_b vdd vss rd_nand2 wn=0.42 wp=0.42
-xcut sae_b sleep_b wcut_b cut vdd vss rd_nand3 wn=3 wp=3
+* the cut rises with sae_b but is released only once sae itself has fallen, so that the pass
+* devices do not reopen while the latch's tail still conducts; the sae inverter is skewed low
+* (weak pull-up) so that sae_n rises only as sae nears ground
+xsaen sae sae_n vdd vss rd_inv wn=0.84 wp=0.42
+xcut sae_b sae_n sleep_b wcut_b cut vdd vss rd_nand4 wn=2 wp=3 wpslow=0.42
 * estimate: 5 fF for the undrawn run from the decoder to the first column; the run across
 * the array is drawn in the columns and comes with their extraction
 ccutw cut vss 5f
@@ -110,9 +134,14 @@ cprew pre_b vss 5f
 
 * read end: wloff rises with sae from the same sae_b, opens the wordline drivers' shared header
 * and pulls the selected wordline down; a write's wordline still ends with wlen
-xoff sae_b wloff vdd vss rd_inv wn=0.42 wp=4
+* 8 um pull-up: wloff carries the 12 um header gate, sixteen 1 um pull-downs and its spine
+* estimate, and at 4 um the read wordline ran on long enough to double the read swing at ss
+xoff sae_b wloff vdd vss rd_inv wn=0.42 wp=8
 * 12 um, because only the selected row's driver draws through it
 xmwlhead wlvdd wloff vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* estimates: wloff and wlvdd spines along the sixteen wordline drivers, not drawn
+cwloffw wloff vss 20f
+cwlvddw wlvdd vss 20f
 
 * predecode and wordline drivers
 xpdlo a0 a0b a1 a1b plo0 plo1 plo2 plo3 vdd vss predecoder
