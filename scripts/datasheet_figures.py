@@ -16,6 +16,8 @@ ORIGIN = {
     "sleep": "extracted column, schematic periphery",
     "hold": "extracted column, schematic periphery",
     "startup": "extracted column, schematic periphery",
+    "wake": "extracted column, schematic periphery",
+    "setup": "extracted column, schematic periphery",
     "sense_offset": "one extracted column, schematic decoder",
     "read_snm": "schematic bitcell",
     "hold_snm": "schematic bitcell at the macro's sleep rail",
