@@ -30,10 +30,13 @@ class GenerateError(Exception):
 
 def synthesise(rtl, mapped, log):
     script = "; ".join([
+        f"read_liberty -lib {LIBERTY}",
         f"read_slang -D SYNTHESIS {rtl}",
         f"synth -top {TOP}",
         f"dfflibmap -liberty {LIBERTY}",
         f"abc -liberty {LIBERTY}",
+        # dfflibmap puts a clock inverter before each negedge flop; one serves both
+        "opt_merge -share_all",
         "opt_clean",
         f"write_verilog -noattr {mapped}",
     ])
@@ -308,7 +311,7 @@ def generate(module, spice, liberty):
     for port in PORTS:
         nets.find((port, None))
 
-    # a joined set is named for its constant's supply, else for its port, else for its first bit; a
+    # a joined set is named for its constant's supply, else for its port, else for its shortest bit; a
     # second port in the set hangs on the first through a 0 V source
     node, ties = {}, []
     for group in nets.groups():
@@ -320,7 +323,7 @@ def generate(module, spice, liberty):
             name = fixed[0]
             ties += [(name, other) for other in fixed[1:]]
         else:
-            name = min(bit_name(bit) for bit in group)
+            name = min((bit_name(bit) for bit in group), key=lambda name: (len(name), name))
         for bit in group:
             node[bit] = name
     names = {}
@@ -332,7 +335,7 @@ def generate(module, spice, liberty):
         raise GenerateError("a net named vdd or vss is not the supply")
 
     lines, drivers, loads = [], {}, {}
-    flops, cells, instances = {}, {}, set()
+    evaluated, cells, instances = [], {}, set()
     for cell, instance, pins in module.instances:
         if cell not in cells:
             group = liberty_cell(liberty, cell)
@@ -362,8 +365,7 @@ def generate(module, spice, liberty):
                 drivers[node[bits[0]]] = (instance, cell, pin)
             else:
                 loads.setdefault(node[bits[0]], []).append(f"{instance}.{pin}")
-        if flop:
-            flops[instance] = (cell, flop, {pin: node[pins[pin][0]] for pin in logic}, group)
+        evaluated.append((instance, cell, {pin: node[pins[pin][0]] for pin in logic}, group, flop))
         name = f"x{bit_name((instance, None))}"
         if name in instances:
             raise GenerateError(f"two cells would both be {name}")
@@ -374,40 +376,155 @@ def generate(module, spice, liberty):
         if name not in drivers and name not in ("vdd", "vss", "clk", RESET, "sleep_req"):
             raise GenerateError(f"net {name} drives {', '.join(loads[name])} and nothing drives it")
 
-    check_reset(flops, {output: drivers.get(node[(output, None)]) for output in RESET_STATE})
+    check_reset(evaluated)
+    check_decode(evaluated, drivers)
     return lines, ties, sorted(cells)
 
 
-def check_reset(flops, drivers):
-    """Every flop resets on rst_n low, and the outputs come straight from flops in the SLEEP state."""
-    reset_value = {}
-    for instance, (cell, (state, inverse, clear, preset), pins, _) in flops.items():
-        active = []
-        for kind, expression in (("clear", clear), ("preset", preset)):
-            if not expression:
-                continue
-            match = re.fullmatch(r"(!?)\s*(\w+)", expression)
-            if not match:
-                raise GenerateError(f"{instance} ({cell}): {kind} '{expression}' is not one pin")
-            if pins.get(match.group(2)) == RESET and match.group(1) == "!":
-                active.append(kind)
-            elif pins.get(match.group(2)) not in ({"!": "vdd", "": "vss"}[match.group(1)],):
-                raise GenerateError(f"{instance} ({cell}): {kind} on {pins.get(match.group(2))} is not rst_n low")
-        if len(active) != 1:
-            raise GenerateError(f"{instance} ({cell}) is not reset by rst_n low alone (active: {active or 'none'})")
-        reset_value[instance] = {state: int(active[0] == "preset"), inverse: int(active[0] == "clear")}
+# Liberty functions in three-valued logic: 0, 1, or None for unknown
+
+FUNCTION_TOKEN = re.compile(r"\s*([A-Za-z_]\w*|[01]|[!'&*|+^()])")
+
+
+def function_tokens(text):
+    found, at = [], 0
+    text = text.strip()
+    while at < len(text):
+        match = FUNCTION_TOKEN.match(text, at)
+        if not match:
+            raise GenerateError(f"Liberty function '{text}' has a token that this generator does not read")
+        found.append(match.group(1))
+        at = match.end()
+    return found
+
+
+def evaluate(text, values):
+    """The value of a Liberty function with pins looked up in values (0, 1 or None)."""
+    words = function_tokens(text)
+    at = 0
+
+    def peek():
+        return words[at] if at < len(words) else None
+
+    def take():
+        nonlocal at
+        at += 1
+        return words[at - 1]
+
+    def either(a, b):
+        return 1 if 1 in (a, b) else (0 if a == 0 and b == 0 else None)
+
+    def both(a, b):
+        return 0 if 0 in (a, b) else (1 if a == 1 and b == 1 else None)
+
+    def primary():
+        word = take() if peek() is not None else None
+        if word == "!":
+            value = primary()
+            value = None if value is None else 1 - value
+        elif word == "(":
+            value = disjunction()
+            if peek() != ")":
+                raise GenerateError(f"Liberty function '{text}' has an unclosed parenthesis")
+            take()
+        elif word in ("0", "1"):
+            value = int(word)
+        elif word and word[0].isalpha():
+            if word not in values:
+                raise GenerateError(f"Liberty function '{text}' names {word}, which is not a pin")
+            value = values[word]
+        else:
+            raise GenerateError(f"Liberty function '{text}' is not read at '{word}'")
+        while peek() == "'":
+            take()
+            value = None if value is None else 1 - value
+        return value
+
+    def conjunction():
+        value = primary()
+        while peek() is not None and peek() not in ("|", "+", "^", ")"):
+            if peek() in ("&", "*"):
+                take()
+            value = both(value, primary())
+        return value
+
+    def exclusive():
+        value = conjunction()
+        while peek() == "^":
+            take()
+            other = conjunction()
+            value = None if value is None or other is None else value ^ other
+        return value
+
+    def disjunction():
+        value = exclusive()
+        while peek() in ("|", "+"):
+            take()
+            value = either(value, exclusive())
+        return value
+
+    result = disjunction()
+    if at != len(words):
+        raise GenerateError(f"Liberty function '{text}' has text after its end")
+    return result
+
+
+def check_reset(cells):
+    """rst_n low alone, with every other input unknown, gives the SLEEP state at every output.
+
+    Flops are forced only through their clear and preset, and gates follow their Liberty
+    functions, repeated until nothing more is known.
+    """
+    known = {"vdd": 1, "vss": 0, RESET: 0, "clk": None, "sleep_req": None}
+    changed = True
+    while changed:
+        changed = False
+        for instance, cell, pins, group, flop in cells:
+            inputs = {pin: known.get(net) for pin, net in pins.items()}
+            if flop:
+                state, inverse, clear, preset = flop
+                forced = {"clear": evaluate(clear, inputs) if clear else 0,
+                          "preset": evaluate(preset, inputs) if preset else 0}
+                if forced["clear"] == 1 and forced["preset"] == 1:
+                    raise GenerateError(f"{instance} ({cell}) is cleared and preset at once in reset")
+                value = 0 if forced["clear"] == 1 else 1 if forced["preset"] == 1 else None
+                inputs.update({state: value, inverse: None if value is None else 1 - value})
+            for pin, net in pins.items():
+                attributes_of = liberty_pin(group, pin)
+                if attributes_of.get("direction") != "output":
+                    continue
+                function = attributes_of.get("function", "").strip()
+                if not function:
+                    raise GenerateError(f"output {pin} of {cell} has no Liberty function")
+                value = evaluate(function, inputs)
+                if value is not None and known.get(net) is None:
+                    known[net] = value
+                    changed = True
+                elif value is not None and known[net] != value:
+                    raise GenerateError(f"net {net} evaluates to both levels in reset")
+    for instance, cell, pins, group, flop in cells:
+        if flop and any(known.get(net) is None for pin, net in pins.items()
+                        if liberty_pin(group, pin).get("direction") == "output"):
+            raise GenerateError(f"{instance} ({cell}) is not forced by rst_n low alone")
     for output, wanted in RESET_STATE.items():
-        if drivers[output] is None:
+        if known.get(output) != wanted:
+            raise GenerateError(f"output {output} is {known.get(output)} with rst_n low, and SLEEP wants {wanted}")
+
+
+def check_decode(cells, drivers):
+    """Each output is a flop, or one gate whose inputs are all flops, so one flop change cannot glitch it."""
+    flop_outputs = {net for _, _, pins, group, flop in cells if flop for pin, net in pins.items()
+                    if liberty_pin(group, pin).get("direction") == "output"}
+    for output in RESET_STATE:
+        if output not in drivers:
             raise GenerateError(f"output {output} is driven by no cell")
-        instance, cell, pin = drivers[output]
-        if instance not in reset_value:
-            raise GenerateError(f"output {output} comes from {instance} ({cell}), not from a flop")
-        function = liberty_pin(flops[instance][3], pin).get("function", "").strip()
-        value = {**reset_value[instance], **{f"!{k}": 1 - v for k, v in reset_value[instance].items()}}.get(function)
-        if value is None:
-            raise GenerateError(f"output {output} is {cell}.{pin} = '{function}', not the flop's state")
-        if value != wanted:
-            raise GenerateError(f"output {output} resets to {value} through {instance} ({cell}), and SLEEP wants {wanted}")
+        instance, cell, _ = drivers[output]
+        if output in flop_outputs:
+            continue
+        _, _, pins, group, _ = next(entry for entry in cells if entry[0] == instance)
+        inputs = [net for pin, net in pins.items() if liberty_pin(group, pin).get("direction") == "input"]
+        if any(net not in flop_outputs for net in inputs):
+            raise GenerateError(f"output {output} comes from {instance} ({cell}), whose inputs are not all flops")
 
 
 def main():
