@@ -11,6 +11,7 @@ namespace {
 
 constexpr double kPeriodNs = 5.0;
 constexpr double kLaunchNs = 0.5;
+constexpr double kSampleNs = 0.1;
 constexpr uint64_t kPsPerNs = 1000;
 
 struct Change {
@@ -56,6 +57,12 @@ class Host {
 
     unsigned dout() const { return model_->dout; }
 
+    // ready as the macro's latch holds it at a rising edge: it may move at the falling edge
+    bool ready_before(double edge_ns) {
+        run_to(edge_ns - kSampleNs);
+        return model_->ready;
+    }
+
     // both pins' charge, weighted by their supplies, in joules
     double energy(double vdd, double vdda) const { return model_->charge_vdd * vdd + model_->charge_vdda * vdda; }
 
@@ -98,7 +105,8 @@ int main(int argc, char** argv) {
         return 2;
     }
 
-    // reset holds sleep; release, then wake at the first edge and accept from the third
+    // reset holds sleep; the first edge takes the release, the second wakes, and ready rises
+    // after the third
     pins->clk = 0;
     pins->rst_n = 0;
     pins->sleep_req = 0;
@@ -109,11 +117,11 @@ int main(int argc, char** argv) {
     host.run_to(3.0);
     pins->rst_n = 1;
     double edge = 5.0;
-    host.cycle(edge);
-    edge += kPeriodNs;
-    host.cycle(edge);
-    edge += kPeriodNs;
-    if (!pins->ready) {
+    for (int k = 0; k < 3; ++k) {
+        host.cycle(edge);
+        edge += kPeriodNs;
+    }
+    if (!host.ready_before(edge)) {
         std::fprintf(stderr, "harness: ready low two edges after wake\n");
         return 1;
     }
@@ -202,7 +210,7 @@ int main(int argc, char** argv) {
         edge += kPeriodNs;
         access(false, held_word, 0);
         host.cycle(edge);
-        if (pins->ready || host.dout() != 0)
+        if (host.ready_before(edge + kPeriodNs) || host.dout() != 0)
             ++errors;
         const double start_vdd = pins->charge_vdd, start_vdda = pins->charge_vdda;
         edge += sleep_ns;
@@ -215,7 +223,7 @@ int main(int argc, char** argv) {
         host.run_to(request_ns);
         pins->sleep_req = 0;
         edge += kPeriodNs;
-        while (!pins->ready && edge < request_ns + 10 * kPeriodNs) {
+        while (!host.ready_before(edge) && edge < request_ns + 10 * kPeriodNs) {
             host.cycle(edge);
             edge += kPeriodNs;
         }

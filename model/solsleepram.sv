@@ -87,13 +87,16 @@ module solsleepram (
     always @(negedge sleep)
         header_closed_ns <= $realtime;
 
-    // the mode that a stopped clock rests in, as left by the last rising edge
-    logic in_sleep;
+    // ready and sleep as the macro's transparent-low latches hold them at the rising edge;
+    // both are decoded from flops that move at either clock edge, so the edge itself must not
+    // sample them. in_sleep is also the mode that a stopped clock rests in.
+    logic ready_latched, in_sleep;
 
-    initial in_sleep = 1'b1;
-
-    always @(negedge clk)
-        in_sleep <= sleep;
+    always_latch
+        if (!clk) begin
+            ready_latched = ready;
+            in_sleep = sleep;
+        end
 
     // access at the rising edge; ready and the inputs are those latched before it
     real last_edge_ns;
@@ -106,7 +109,7 @@ module solsleepram (
 
     always @(posedge clk) begin
         automatic real now_ns = $realtime;
-        automatic logic accepted = en && ready;
+        automatic logic accepted = en && ready_latched;
         automatic real idle_ns = 0.0;
         automatic real vdd_fc, vdda_fc;
         automatic logic [15:0] word;
