@@ -53,13 +53,16 @@ module sleep_sequencer (
 
 `ifndef SYNTHESIS
     // The ngspice Icarus shim sets the inputs before any process waits, so a
-    // reset held low from time 0 gives no negedge. Apply it once here.
+    // reset held low from time 0 gives no negedge. Apply it once here. A
+    // simulator applies the set of request and mode only on a falling edge of
+    // released, so a two-state simulator, which starts it at 0, starts it high.
     initial
         if (rst_n === 1'b0) begin
             released = 1'b0;
             request = 1'b1;
             mode = SLEEP;
-        end
+        end else if (rst_n === 1'b1)
+            released = 1'b1;
 `endif
 
     // Each output is one gate of flops that never change at the same edge, so it

@@ -19,7 +19,8 @@ if [ "$status" -ne 0 ]; then
     echo "sequencer_reset: vvp exited $status" >&2
     exit 1
 fi
-if ! grep -q '^samples = [1-9][0-9]*$' "$log" || ! grep -q '^unknown_outputs = [0-9][0-9]*$' "$log"; then
-    echo "sequencer_reset: no samples or unknown_outputs figure in $log" >&2
+if ! grep -q '^samples = [1-9][0-9]*$' "$log" || ! grep -q '^unknown_outputs = [0-9][0-9]*$' "$log" \
+        || ! grep -q '^release_errors = [0-9][0-9]*$' "$log"; then
+    echo "sequencer_reset: no samples, unknown_outputs or release_errors figure in $log" >&2
     exit 1
 fi

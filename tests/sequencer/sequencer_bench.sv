@@ -2,10 +2,11 @@
 
 module sequencer_bench;
 
-    localparam logic [2:0] DRAIN  = 3'b000;
-    localparam logic [2:0] ACTIVE = 3'b001;
-    localparam logic [2:0] WAKE   = 3'b010;
-    localparam logic [2:0] SLEEP  = 3'b110;
+    // committed states, as the falling edge stores them
+    localparam logic [1:0] ACTIVE = 2'b00;
+    localparam logic [1:0] DRAIN  = 2'b01;
+    localparam logic [1:0] WAKE   = 2'b10;
+    localparam logic [1:0] SLEEP  = 2'b11;
 
     localparam int unsigned SEED = 32'h9E3779B9;
     localparam int RANDOM_CYCLES = 4000;
@@ -100,32 +101,32 @@ module sequencer_bench;
     endfunction
 
     // state table
-    function automatic logic [2:0] next_state(logic [2:0] state, logic request);
+    function automatic logic [1:0] next_state(logic [1:0] state, logic request);
         case (state)
             ACTIVE:  return request ? DRAIN : ACTIVE;
             DRAIN:   return request ? SLEEP : ACTIVE;
             SLEEP:   return request ? SLEEP : WAKE;
-            WAKE:    return request ? SLEEP : ACTIVE;
-            default: return SLEEP;
+            default: return request ? SLEEP : ACTIVE;
         endcase
     endfunction
 
-    // {sleep, iso, ready}
-    function automatic logic [2:0] outputs_of(logic [2:0] state);
-        case (state)
-            ACTIVE:  return 3'b001;
-            DRAIN:   return 3'b000;
-            SLEEP:   return 3'b110;
-            WAKE:    return 3'b010;
-            default: return 3'bxxx;
+    // {sleep, iso, ready} from the committed state and the request taken at the last rising
+    // edge: a request drops ready at once and a dropped one raises it in drain, the header
+    // closes at once on wake, and iso and the header follow the state at the falling edge
+    function automatic logic [2:0] outputs_of(logic [1:0] state, logic request);
+        case ({state, request})
+            {ACTIVE, 1'b0}: return 3'b001;
+            {ACTIVE, 1'b1}: return 3'b000;
+            {DRAIN, 1'b0}:  return 3'b001;
+            {DRAIN, 1'b1}:  return 3'b000;
+            {SLEEP, 1'b0}:  return 3'b010;
+            {SLEEP, 1'b1}:  return 3'b110;
+            {WAKE, 1'b0}:   return 3'b010;
+            default:        return 3'b010;
         endcase
     endfunction
 
-    function automatic bit isolated(logic [2:0] state);
-        return state == SLEEP || state == WAKE;
-    endfunction
-
-    function automatic int index_of(logic [2:0] state);
+    function automatic int index_of(logic [1:0] state);
         case (state)
             ACTIVE:  return 0;
             DRAIN:   return 1;
@@ -134,13 +135,12 @@ module sequencer_bench;
         endcase
     endfunction
 
-    function automatic string state_name(logic [2:0] state);
+    function automatic string state_name(logic [1:0] state);
         case (state)
             ACTIVE:  return "active";
             DRAIN:   return "drain";
             SLEEP:   return "sleep";
-            WAKE:    return "wake";
-            default: return $sformatf("%b", state);
+            default: return "wake";
         endcase
     endfunction
 
@@ -150,7 +150,7 @@ module sequencer_bench;
         return "low";
     endfunction
 
-    function automatic logic [2:0] state_of(int index);
+    function automatic logic [1:0] state_of(int index);
         case (index)
             0:       return ACTIVE;
             1:       return DRAIN;
@@ -159,36 +159,62 @@ module sequencer_bench;
         endcase
     endfunction
 
-    task automatic check_mode(input logic [2:0] state, input string name);
-        logic [2:0] seen = {model.sequencer.sleep, model.sequencer.iso, ready};
-        check(seen == outputs_of(state) && model.sequencer.state == seen, name,
-              $sformatf(": {sleep, iso, ready} %b, state %b, expected %s", seen, model.sequencer.state,
-                        state_name(state)));
-    endtask
-
     // reference model
-    logic [2:0] expected_state = SLEEP;
+    logic [1:0] expected_state = SLEEP;
+    logic expected_request = 1'b1;
+    bit expected_released = 1'b0;
     bit expected_known = 1'b0;
     logic [15:0] expected_memory [16];
     bit written [16];
     logic [15:0] expected_latch = '0;
     bit phase = 1'b0;
     int edges [2];
-    int transitions [2][4][4];
+    int taken [2][4][2];
     int resets [2][4][2];
     int reads [2];
     int writes [2];
     int ignored [2];
 
+    function automatic logic [2:0] expected_outputs();
+        return outputs_of(expected_state, expected_request);
+    endfunction
+
+    // the state that the next falling edge commits, as decided at the last rising edge
+    function automatic logic [1:0] decided_state();
+        if (clk && expected_released)
+            return next_state(expected_state, expected_request);
+        return expected_state;
+    endfunction
+
+    function automatic logic [2:0] seen_outputs();
+        return {model.sequencer.sleep, model.sequencer.iso, ready};
+    endfunction
+
     // after a wrong state the reference follows the model, so that one fault is not counted at every later edge
     task automatic check_outputs(input string name);
-        logic [2:0] seen = model.sequencer.state;
-        if (expected_known) begin
-            check_mode(expected_state, name);
-            if (seen != expected_state && (seen == ACTIVE || seen == DRAIN || seen == SLEEP || seen == WAKE))
-                expected_state = seen;
-        end
+        logic [2:0] seen = seen_outputs();
+        logic [1:0] seen_state = model.sequencer.mode;
+        logic seen_request = model.sequencer.request;
+        if (!expected_known)
+            return;
+        check(seen == expected_outputs() && seen_state == expected_state && seen_request == expected_request, name,
+              $sformatf(": {sleep, iso, ready} %b, state %b, request %b, expected %b in %s, request %b", seen,
+                        seen_state, seen_request, expected_outputs(), state_name(expected_state), expected_request));
+        expected_state = seen_state;
+        expected_request = seen_request;
     endtask
+
+    // the model against the reference, and the reference's decision against the bench's
+    task automatic check_mode(input logic [1:0] state, input string name);
+        check(decided_state() == state, name, $sformatf(": the reference decided %s", state_name(decided_state())));
+        check_outputs({name, ": outputs"});
+    endtask
+
+    // ready high with the header open or the outputs isolated lets an access through in sleep
+    always @(ready or model.sequencer.sleep or model.sequencer.iso)
+        if (expected_known)
+            check(!(ready && (model.sequencer.sleep || model.sequencer.iso)), "ready never with sleep or iso",
+                  $sformatf(": {sleep, iso, ready} %b", seen_outputs()));
 
     // bits that fall change at fall_ns after the edge, bits that rise at rise_ns
     function automatic logic [15:0] sensed_at(logic [15:0] old_word, logic [15:0] new_word, real offset_ns);
@@ -201,7 +227,6 @@ module sequencer_bench;
     endfunction
 
     task automatic score();
-        logic [2:0] from;
         logic [15:0] old_word, new_word, expected;
         bit accepted, mismatch;
         real edge_ns, points [4], swap;
@@ -209,12 +234,13 @@ module sequencer_bench;
             @(posedge clk);
             edge_ns = $realtime;
             edges[phase]++;
-            from = expected_state;
-            accepted = expected_known && en && from == ACTIVE;
-            if (expected_known && rst_n) begin
-                expected_state = next_state(from, sleep_req);
-                transitions[phase][index_of(from)][index_of(expected_state)]++;
+            accepted = expected_known && en && expected_outputs()[0];
+            if (expected_known && expected_released) begin
+                taken[phase][index_of(expected_state)][sleep_req]++;
+                expected_request = sleep_req;
             end
+            if (expected_known && rst_n)
+                expected_released = 1'b1;
             old_word = expected_latch;
             new_word = expected_latch;
             if (expected_known && en && !accepted)
@@ -232,7 +258,7 @@ module sequencer_bench;
 
             #(MARGIN_NS);
             if (expected_known) begin
-                check_outputs("outputs after the edge");
+                check_outputs("outputs after the rising edge");
                 mismatch = 1'b0;
                 for (int k = 0; k < 16; k++)
                     if (written[k] && model.memory[k] !== expected_memory[k])
@@ -240,7 +266,7 @@ module sequencer_bench;
                 check(!mismatch, "array contents after the edge");
             end
 
-            // dout either side of each polarity's sense time
+            // dout either side of each polarity's sense time; iso is the reference's at each point
             points = '{fall_ns - MARGIN_NS, fall_ns + MARGIN_NS, rise_ns - MARGIN_NS, rise_ns + MARGIN_NS};
             for (int i = 0; i < 4; i++)
                 for (int j = 0; j < 3 - i; j++)
@@ -252,7 +278,7 @@ module sequencer_bench;
             for (int i = 0; i < 4; i++) begin
                 if (edge_ns + points[i] - $realtime > SAME_NS)
                     #(edge_ns + points[i] - $realtime);
-                expected = isolated(expected_state) ? '0 : sensed_at(old_word, new_word, points[i]);
+                expected = expected_outputs()[1] ? '0 : sensed_at(old_word, new_word, points[i]);
                 if (expected_known)
                     check(dout === expected, "dout at the sense times",
                           $sformatf(": %.3f ns after the edge, dout %h, expected %h", points[i], dout, expected));
@@ -261,13 +287,25 @@ module sequencer_bench;
         end
     endtask
 
+    task automatic score_falling();
+        forever begin
+            @(negedge clk);
+            if (expected_known && expected_released)
+                expected_state = next_state(expected_state, expected_request);
+            #(MARGIN_NS);
+            check_outputs("outputs after the falling edge");
+        end
+    endtask
+
     task automatic watch_reset();
         forever begin
             @(rst_n);
             if (!rst_n) begin
                 if (expected_known)
-                    resets[phase][index_of(expected_state)][clk]++;
+                    resets[phase][index_of(decided_state())][clk]++;
                 expected_state = SLEEP;
+                expected_request = 1'b1;
+                expected_released = 1'b0;
                 expected_known = 1'b1;
                 #(MARGIN_NS);
                 check_outputs("outputs in reset");
@@ -280,11 +318,13 @@ module sequencer_bench;
     endtask
 
     // edges of the sequencer's outputs and of dout
-    real ready_rise_ns, iso_rise_ns, iso_fall_ns, header_closed_ns, dout_change_ns;
+    real ready_rise_ns, ready_fall_ns, iso_rise_ns, iso_fall_ns, header_opened_ns, header_closed_ns, dout_change_ns;
 
     always @(posedge ready) ready_rise_ns <= $realtime;
+    always @(negedge ready) ready_fall_ns <= $realtime;
     always @(posedge model.sequencer.iso) iso_rise_ns <= $realtime;
     always @(negedge model.sequencer.iso) iso_fall_ns <= $realtime;
+    always @(posedge model.sequencer.sleep) header_opened_ns <= $realtime;
     always @(negedge model.sequencer.sleep) header_closed_ns <= $realtime;
     always @(dout) dout_change_ns <= $realtime;
 
@@ -308,19 +348,33 @@ module sequencer_bench;
         #(0.6 * period_ns);
     endtask
 
-    task automatic go_to(input logic [2:0] target);
+    // the reference takes its edge first: the host looks 1 ps after the rising edge
+    task automatic after_edge();
+        @(posedge clk);
+        #(0.001);
+    endtask
+
+    // returns 1 ps after the rising edge that decides target
+    task automatic reach(input logic [1:0] target);
         int guard = 0;
-        while (expected_state != target && guard < 8) begin
+        while (decided_state() != target && guard < 8) begin
             case (target)
                 ACTIVE:  sleep_req = 1'b0;
                 SLEEP:   sleep_req = 1'b1;
-                DRAIN:   sleep_req = expected_state == ACTIVE;
-                default: sleep_req = expected_state != SLEEP;
+                DRAIN:   sleep_req = decided_state() == ACTIVE;
+                default: sleep_req = decided_state() != SLEEP;
             endcase
-            step();
+            after_edge();
             guard++;
         end
-        check(expected_state == target, "bench: state reached", $sformatf(": %s", state_name(target)));
+        check(decided_state() == target, "bench: state reached", $sformatf(": %s", state_name(target)));
+    endtask
+
+    task automatic go_to(input logic [1:0] target);
+        real edge_ns = $realtime;
+        reach(target);
+        if ($realtime > edge_ns)
+            #(launch_ns - 0.001);
     endtask
 
     task automatic write(input logic [3:0] word, input logic [15:0] data);
@@ -356,7 +410,7 @@ module sequencer_bench;
         return 16'(16'h1111 * k) ^ 16'h0F0F;
     endfunction
 
-    // power-up, reset held across edges that would wake
+    // power-up, reset held across edges that would wake; the edge that takes the release stays in sleep
     task automatic power_up();
         #(launch_ns);
         rst_n = 1'b0;
@@ -367,6 +421,9 @@ module sequencer_bench;
         check_mode(SLEEP, "power-up: sleep held while reset is low");
         to_low_phase();
         rst_n = 1'b1;
+        step();
+        check_mode(SLEEP, "power-up: sleep at the edge that takes the release");
+        check(seen_outputs() == 3'b110, "power-up: header open at the edge that takes the release");
         sleep_req = 1'b1;
         step(3);
         check_mode(SLEEP, "power-up: sleep stays with sleep_req high");
@@ -409,7 +466,8 @@ module sequencer_bench;
         write(15, word_of(15));
     endtask
 
-    // wake count: E0 closes the header, E1 raises ready, the held read is accepted at E2
+    // wake count: E0 closes the header, ready rises and iso falls at E1's falling edge, the held read is
+    // accepted at E2
     task automatic wake_count();
         real e0, e1, e2;
         go_to(ACTIVE);
@@ -424,7 +482,7 @@ module sequencer_bench;
         @(posedge clk);
         e0 = $realtime;
         #(MARGIN_NS);
-        check_mode(WAKE, "wake: wake state after E0");
+        check_mode(WAKE, "wake: wake after E0");
         check(same_time(header_closed_ns, e0), "wake: header closes at E0");
         #(settled_ns);
         check(dout === '0, "wake: dout isolated in wake", $sformatf(": dout %h", dout));
@@ -432,13 +490,14 @@ module sequencer_bench;
         @(posedge clk);
         e1 = $realtime;
         #(MARGIN_NS);
-        check_mode(ACTIVE, "wake: active after E1");
-        check(same_time(ready_rise_ns, e1), "wake: ready rises at E1",
+        check_mode(ACTIVE, "wake: active decided at E1");
+        check(!ready && iso_rise_ns < e0 && dout === '0, "wake: ready low and iso high in E1's high phase");
+        #(e1 + period_ns / 2 + MARGIN_NS - $realtime);
+        check(same_time(ready_rise_ns, e1 + period_ns / 2), "wake: ready rises at E1's falling edge",
               $sformatf(": %.3f ns after E0", ready_rise_ns - e0));
-        check(same_time(iso_fall_ns, e1), "wake: iso falls at E1");
-        check(dout === word_of(3), "wake: latch word back on dout at E1", $sformatf(": dout %h", dout));
-        #(settled_ns);
-        check(dout === word_of(3), "wake: held read not accepted at E1", $sformatf(": dout %h", dout));
+        check(same_time(iso_fall_ns, e1 + period_ns / 2), "wake: iso falls at E1's falling edge");
+        check(dout === word_of(3), "wake: latch word back on dout, held read not accepted at E1",
+              $sformatf(": dout %h", dout));
 
         @(posedge clk);
         e2 = $realtime;
@@ -464,18 +523,23 @@ module sequencer_bench;
         #(launch_ns);
         en = 1'b0;
         check_mode(DRAIN, "drain: drain after the request's edge");
+        check(same_time(ready_fall_ns, request_ns), "drain: ready falls at the request's edge");
         #(request_ns + period_ns - MARGIN_NS - $realtime);
-        check(dout === word_of(5), "drain: read reaches dout before iso rises", $sformatf(": dout %h", dout));
+        check(dout === word_of(5), "drain: read reaches dout before the second edge", $sformatf(": dout %h", dout));
         check(dout_change_ns < request_ns + period_ns, "drain: dout settles within the drain cycle");
 
+        // the header opens and iso rises at the second edge's falling edge, where the clock may stop
         @(posedge clk);
         #(MARGIN_NS);
-        check(same_time(iso_rise_ns, request_ns + period_ns), "drain: iso rises at the edge after the request");
-        check_mode(SLEEP, "drain: sleep at the second edge");
+        check_mode(SLEEP, "drain: sleep decided at the second edge");
+        check(dout === word_of(5) && iso_rise_ns < request_ns, "drain: iso low through the second edge's high phase");
+        #(request_ns + 1.5 * period_ns + MARGIN_NS - $realtime);
+        check(same_time(iso_rise_ns, request_ns + 1.5 * period_ns), "drain: iso rises at the second falling edge");
+        check(same_time(header_opened_ns, request_ns + 1.5 * period_ns),
+              "drain: header opens at the second falling edge");
         check(dout === '0, "drain: dout isolated in sleep", $sformatf(": dout %h", dout));
 
         // clock stopped low for 1 us of sleep
-        #(launch_ns - MARGIN_NS);
         clock_running = 1'b0;
         repeat (4) begin
             #(50 * period_ns);
@@ -489,13 +553,14 @@ module sequencer_bench;
         step();
         check(dout === '0, "sleep: dout isolated in wake", $sformatf(": dout %h", dout));
         step();
-        check_mode(ACTIVE, "sleep: active after wake");
+        check_mode(ACTIVE, "sleep: active decided after wake");
+        to_low_phase();
         check(dout === word_of(5), "sleep: word read before sleep back on dout after wake", $sformatf(": dout %h", dout));
     endtask
 
-    // sleep_req toggling in drain and in wake, with writes offered while ready is 0
+    // sleep_req dropped in drain and raised again in wake, with writes offered while ready is 0
     task automatic toggles();
-        real wake_ns;
+        real edge_ns, wake_ns;
         go_to(ACTIVE);
         sleep_req = 1'b1;
         step();
@@ -507,13 +572,16 @@ module sequencer_bench;
         din = ~word_of(2);
         step();
         en = 1'b0;
+        edge_ns = $realtime - launch_ns;
         check_mode(ACTIVE, "toggle: active again when sleep_req falls in drain");
+        check(same_time(ready_rise_ns, edge_ns), "toggle: ready rises at the edge that cancels drain");
 
         go_to(SLEEP);
         sleep_req = 1'b0;
         step();
         wake_ns = $realtime - launch_ns;
         check_mode(WAKE, "toggle: wake");
+        check(same_time(header_closed_ns, wake_ns), "toggle: header closes at E0");
         sleep_req = 1'b1;
         en = 1'b1;
         we = 1'b1;
@@ -521,15 +589,48 @@ module sequencer_bench;
         din = ~word_of(4);
         step();
         en = 1'b0;
+        edge_ns = $realtime - launch_ns;
         check_mode(SLEEP, "toggle: sleep again when sleep_req rises in wake");
+        to_low_phase();
+        check(same_time(header_opened_ns, edge_ns + period_ns / 2),
+              "toggle: header opens again at E1's falling edge");
         check(ready_rise_ns < wake_ns, "toggle: ready does not rise in the short wake");
         step();
         check_mode(SLEEP, "toggle: sleep stays");
         read_back("toggle: no write while ready is 0");
     endtask
 
+    // each state takes both values of sleep_req, changed at six points of the cycle before the edge
+    task automatic state_table();
+        real offsets [6];
+        real edge_ns;
+        logic [1:0] after;
+        offsets = '{MARGIN_NS, 0.25 * period_ns, 0.5 * period_ns - MARGIN_NS, 0.5 * period_ns + MARGIN_NS,
+                    0.75 * period_ns, period_ns - MARGIN_NS};
+        for (int i = 0; i < 4; i++)
+            for (int level = 0; level < 2; level++)
+                foreach (offsets[k]) begin
+                    string name = $sformatf("table: %s taking sleep_req %0d set %.2f ns after the edge before",
+                                            state_name(state_of(i)), level, offsets[k]);
+                    reach(state_of(i));
+                    edge_ns = $realtime - 0.001;
+                    #(edge_ns + offsets[k] - $realtime);
+                    sleep_req = 1'(level);
+                    after = next_state(state_of(i), 1'(level));
+
+                    @(posedge clk);
+                    #(MARGIN_NS);
+                    check(seen_outputs() == outputs_of(state_of(i), 1'(level)), {name, ": outputs after the rising edge"},
+                          $sformatf(": %b", seen_outputs()));
+                    #(0.5 * period_ns);
+                    check(seen_outputs() == outputs_of(after, 1'(level)) && model.sequencer.mode == after,
+                          {name, ": state after the falling edge"},
+                          $sformatf(": %b, state %b", seen_outputs(), model.sequencer.mode));
+                end
+    endtask
+
     // sleep_req pulses between edges: only the level at the edge counts
-    task automatic glitch_in(input logic [2:0] state, input logic level);
+    task automatic glitch_in(input logic [1:0] state, input logic level);
         go_to(state);
         sleep_req = level;
         #(0.2 * period_ns);
@@ -559,7 +660,7 @@ module sequencer_bench;
         read_back("no access: no write while ready is 0");
     endtask
 
-    task automatic reset_in(input logic [2:0] state, input bit clock_high);
+    task automatic reset_in(input logic [1:0] state, input bit clock_high);
         string name = $sformatf("reset in %s, clock %s", state_name(state), phase_name(clock_high));
         go_to(state);
         if (state == ACTIVE) begin
@@ -584,15 +685,19 @@ module sequencer_bench;
         #(MARGIN_NS);
         check_mode(SLEEP, {name, ": sleep at release"});
         step();
-        check_mode(WAKE, {name, ": wake at the first edge after release"});
+        check_mode(SLEEP, {name, ": sleep at the edge that takes the release"});
         step();
-        check_mode(ACTIVE, {name, ": active at the second edge"});
+        check_mode(WAKE, {name, ": wake at the edge after it"});
+        step();
+        check_mode(ACTIVE, {name, ": active decided at the next edge"});
+        to_low_phase();
         if (state == ACTIVE)
             check(dout === word_of(6), {name, ": read in flight reaches the latch"}, $sformatf(": dout %h", dout));
     endtask
 
     task automatic reset_stopped();
         go_to(SLEEP);
+        to_low_phase();
         clock_running = 1'b0;
         #(4 * period_ns);
         rst_n = 1'b0;
@@ -604,6 +709,7 @@ module sequencer_bench;
         check_mode(SLEEP, "reset with the clock stopped: sleep after release");
         clock_running = 1'b1;
         step();
+        check_mode(SLEEP, "reset with the clock stopped: sleep at the edge that takes the release");
     endtask
 
     // random host: sleep_req in runs, accesses mostly when ready, rare resets, glitches and clock stops
@@ -669,7 +775,7 @@ module sequencer_bench;
                 #(0.3 * period_ns);
                 sleep_req = !sleep_req;
                 step();
-            end else if (choice < 60 && expected_state == SLEEP && sleep_req) begin
+            end else if (choice < 60 && decided_state() == SLEEP && sleep_req) begin
                 stop_ns = (2 + draw(200)) * period_ns;
                 clock_running = 1'b0;
                 #(stop_ns);
@@ -682,15 +788,10 @@ module sequencer_bench;
     endtask
 
     task automatic coverage(input bit which, input string name);
-        int from, to;
         for (int i = 0; i < 4; i++)
-            for (int j = 0; j < 4; j++)
-                if (next_state(state_of(i), 1'b0) == state_of(j) || next_state(state_of(i), 1'b1) == state_of(j)) begin
-                    from = i;
-                    to = j;
-                    check(transitions[which][from][to] > 0,
-                          $sformatf("%s: %s to %s covered", name, state_name(state_of(from)), state_name(state_of(to))));
-                end
+            for (int level = 0; level < 2; level++)
+                check(taken[which][i][level] > 0, $sformatf("%s: %s taking sleep_req %0d covered", name,
+                                                            state_name(state_of(i)), level));
         check(reads[which] > 0 && writes[which] > 0 && ignored[which] > 0, {name, ": accepted and ignored accesses"});
     endtask
 
@@ -703,11 +804,12 @@ module sequencer_bench;
 
     initial begin
         read_timing();
-        check(settled_ns + MARGIN_NS < period_ns, "parameters: a read settles within the cycle");
+        check(settled_ns + MARGIN_NS < period_ns / 2, "parameters: a read settles before the falling edge");
         check(recovery_ns < 2 * period_ns, "parameters: the rail recovers before E2");
         fork
             run_clock();
             score();
+            score_falling();
             watch_reset();
         join_none
 
@@ -716,6 +818,7 @@ module sequencer_bench;
         wake_count();
         drain_and_hold();
         toggles();
+        state_table();
         for (int i = 0; i < 4; i++) begin
             glitch_in(state_of(i), 1'b0);
             glitch_in(state_of(i), 1'b1);

@@ -57,6 +57,54 @@ module sequencer_reset;
                      {held_sleep, held_iso, held_ready}, clk);
     endtask
 
+    // rst_n released at offset_ns from a rising edge r0, with sleep_req low and rising edges every 10 ns:
+    // the first edge after the release takes it and stays in sleep, the edge after that wakes, and ready
+    // rises at the falling edge after the next
+    int release_errors = 0;
+
+    function automatic logic [2:0] released_outputs(real time_ns, real wake_ns);
+        if (time_ns < wake_ns)
+            return 3'b110;
+        if (time_ns < wake_ns + 15)
+            return 3'b010;
+        return 3'b001;
+    endfunction
+
+    task automatic sample_release(input real offset_ns, input real wake_ns, input string name);
+        logic [2:0] expected = released_outputs($realtime, wake_ns);
+        sample($sformatf("release %.2f ns from the edge, %s", offset_ns, name));
+        if ({sleep, iso, ready} !== expected) begin
+            release_errors++;
+            $display("release %.2f ns from the edge, %s at %.3f ns: {sleep, iso, ready} %b, expected %b",
+                     offset_ns, name, $realtime, {sleep, iso, ready}, expected);
+        end
+    endtask
+
+    task automatic release_at(input real offset_ns);
+        real r0, take_ns, wake_ns;
+        clk = 1'b0;
+        sleep_req = 1'b0;
+        rst_n = 1'b0;
+        r0 = $realtime + 10;
+        take_ns = offset_ns < 0 ? r0 : r0 + 10;
+        wake_ns = take_ns + 10;
+        #0.001 sample_release(offset_ns, wake_ns, "in reset");
+        fork
+            for (int k = 0; k < 4; k++) begin
+                #(r0 + 10 * k - 0.002 - $realtime);
+                sample_release(offset_ns, wake_ns, $sformatf("before edge %0d", k));
+                #0.002 clk = 1'b1;
+                #0.001 sample_release(offset_ns, wake_ns, $sformatf("after edge %0d", k));
+                #4.999 clk = 1'b0;
+                #0.001 sample_release(offset_ns, wake_ns, $sformatf("after falling edge %0d", k));
+            end
+            begin
+                #(r0 + offset_ns - $realtime) rst_n = 1'b1;
+                #0.001 sample_release(offset_ns, wake_ns, "after the release");
+            end
+        join
+    endtask
+
     // one clock cycle of 10 ns with sleep_req launched 1 ns after the rising edge
     task automatic cycle(input logic request, input string name);
         #1 sleep_req = request;
@@ -141,8 +189,17 @@ module sequencer_reset;
         #0.001 sample("wake after the second reset");
         cycle(1'b0, "active after the second reset");
 
+        // synchronised release: low phase, just before and just after a rising edge, high phase
+        #1 release_at(-5.5);
+        release_at(-0.01);
+        release_at(0.01);
+        release_at(2.5);
+        release_at(4.99);
+        release_at(7.0);
+
         $display("samples = %0d", samples);
         $display("unknown_outputs = %0d", unknown_outputs);
+        $display("release_errors = %0d", release_errors);
         $finish;
     end
 
