@@ -97,29 +97,49 @@ def wrap(line, width=100):
 
 
 def wake(host, edge):
-    """Release reset 2 ns before edge; wake at edge, active at the next, first access at the one after."""
+    """Release reset 2 ns before edge, which takes the release; wake at the next edge, active at the
+    one after, first access at the one after that."""
     host.set("rst_n", edge - 2.0, 1)
-    return edge + 2 * PERIOD
+    return edge + 3 * PERIOD
 
 
-# the sequencer's flops hold their state in the slave latch while the clock is low: Q follows
-# node a_1108_47# of the kit's dfrtp_1 and node a_1032_413# of its dfstp_1
+# a flop of the kit holds its state in the slave latch while its clock pin is low and in the
+# master latch while it is high. Q follows the slave node (a_1108_47# of dfrtp_1, a_1032_413#
+# of dfstp_1), and dfstp_1's master node a_476_47# holds the inverse of Q. The sequencer's
+# state flops take the clock through a clkinv, so with clk low at the operating point they hold
+# in the master
 SLAVE = {"sky130_fd_sc_hd__dfrtp_1": "a_1108_47#", "sky130_fd_sc_hd__dfstp_1": "a_1032_413#"}
-ACTIVE = {"sleep": 0, "iso": 0, "ready": 1}
+MASTER = {"sky130_fd_sc_hd__dfstp_1": "a_476_47#"}
+# flop outputs of the mapped sequencer in each state it is started in
+ACTIVE = {"released": 1, "request": 0, "mode_0": 0, "iso": 0}
+SLEEP = {"released": 1, "request": 1, "mode_0": 1, "iso": 1}
+
+
+def held_start(host, state):
+    """Reset released and the sequencer's flops held in a state through the operating point."""
+    host.start(rst_n=1)
+    lines, flops = [], 0
+    text = (ROOT / "build" / "cells" / "sleep_sequencer.spice").read_text()
+    for name, *pins, cell in (line.split() for line in text.splitlines() if line.startswith("x")):
+        if cell not in SLAVE:
+            continue
+        flops += 1
+        output, clock = pins[-1], pins[0]
+        if output not in state:
+            raise SystemExit(f"make_benches: the sequencer's flop {name} drives {output}, which no start state names")
+        level, inverse = ("{vdd}", "0") if state[output] else ("0", "{vdd}")
+        lines.append(f".ic v(xmac.xseq.{name}.{SLAVE[cell]})={level}")
+        if clock != "clk":
+            if cell not in MASTER:
+                raise SystemExit(f"make_benches: no master node is known for {cell} on an inverted clock")
+            lines.append(f".ic v(xmac.xseq.{name}.{MASTER[cell]})={inverse}")
+    if flops != len(state):
+        raise SystemExit("make_benches: build/cells/sleep_sequencer.spice does not hold one flop for each state bit")
+    return "\n".join(lines)
 
 
 def active_start(host):
-    """Reset released and the sequencer's flops held in the active state through the operating point."""
-    host.start(rst_n=1)
-    lines = []
-    text = (ROOT / "build" / "cells" / "sleep_sequencer.spice").read_text()
-    for name, *pins, cell in (line.split() for line in text.splitlines() if line.startswith("x")):
-        if cell in SLAVE:
-            level = "{vdd}" if ACTIVE[pins[-1]] else "0"
-            lines.append(f".ic v(xmac.xseq.{name}.{SLAVE[cell]})={level}")
-    if len(lines) != len(ACTIVE):
-        raise SystemExit("make_benches: build/cells/sleep_sequencer.spice does not hold one flop for each of sleep, iso and ready")
-    return "\n".join(lines)
+    return held_start(host, ACTIVE)
 
 
 # the column is simulated from its extracted layout, which is flat: a net x1/n inside it is x1_n
@@ -335,7 +355,9 @@ def macro_bench():
     host.clock(5.0, int((sleep_edge - 5.0) / PERIOD) + 1)
     # exactly two rising edges with sleep_req high, then the clock stops low
     expect["sleep_entry"] = {"request_ns": request_edge - PERIOD + host.launch_ns, "clock_stop_ns": sleep_edge + PERIOD / 2}
-    pull_on, pull_off, release = sleep_edge + 0.5, sleep_edge + 4.5, 0.1
+    # the header opens at the falling edge after sleep_edge
+    opened = sleep_edge + PERIOD / 2
+    pull_on, pull_off, release = opened + 0.5, opened + 4.5, 0.1
     sleep_end = pull_off + 1000.0
     drift_from, drift_to = pull_off + release + 50.0, pull_off + release + 950.0
 
@@ -672,7 +694,7 @@ def sleep_bench():
     host = Host()
     sleep_from, sleep_to = 2.0, 20.0
     active = wake(host, 25.0)
-    host.clock(25.0, 2)
+    host.clock(25.0, 3)
     hold_from, hold_to = active + 30.0, active + 70.0
     stop = hold_to + 1.0
     text = f"""solsleepram sleep and ungated hold currents, checkerboard stored

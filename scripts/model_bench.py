@@ -235,7 +235,8 @@ def modes_deck():
     host = benches.Host()
     sleep_from, sleep_to = 1.0, 5.0
     wake_edge = 10.0
-    active = benches.wake(host, wake_edge)
+    flops = benches.held_start(host, benches.SLEEP)
+    active = wake_edge + 2 * benches.PERIOD
     host.clock(wake_edge, 2)
     hold_from, hold_to = active + 5.0, active + 15.0
     stop = hold_to + 0.5
@@ -243,10 +244,12 @@ def modes_deck():
     body = f"""{benches.HEADER.replace('benches/make_benches.py', 'scripts/model_bench.py')}
 
 {benches.common()}
-* host: reset holds sleep; release, wake at the first edge, stop the clock low in the active state
+* host: the sequencer held in sleep through the operating point; wake at the first edge, stop the
+* clock low in the active state
 {host.sources()}
 
 * operating point in sleep with the checkerboard stored
+{flops}
 {benches.nodesets(benches.CHECKER)}
 
 .control
