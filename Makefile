@@ -18,7 +18,7 @@ CORES := $(shell nproc)
 MEMORY_GB := $(shell awk '/MemAvailable/ {print int($$2 / 1048576)}' /proc/meminfo)
 JOBS := $(shell n=$(CORES); m=$$(( $(MEMORY_GB) / 3 )); [ $$m -lt $$n ] && n=$$m; [ $$n -lt 1 ] && n=1; echo $$n)
 
-.PHONY: all build cells rtl model layout read wake macro plots abutment sequencer test pytest signoff crossings characterise sense-statistics datasheet clean
+.PHONY: all build cells rtl model layout read wake macro plots abutment sequencer pin-timing test pytest signoff crossings characterise sense-statistics datasheet clean
 
 all: build read
 
@@ -121,6 +121,11 @@ sequencer:
 		echo "sequencer_bench on $$parameters"; \
 		sh scripts/sequencer_bench.sh $$parameters || exit 1; \
 	done
+
+# setup and hold of sleep_req and of the rst_n release, bisected on the sequencer's cells at
+# transistor level with the macro's drive and loads, at ss (0 and 85 C), ff and tt; outside CI
+pin-timing: $(SEQUENCER_CELLS)
+	$(PYTHON) scripts/pin_timing.py
 
 test: build pytest signoff
 

@@ -27,6 +27,13 @@ export PLACE_DENSITY = 0.3
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
     -buf_list sky130_fd_sc_hd__clkbuf_1 -dont_use_dummy_load
 
+# hold at the pins: the clock tree delays the flops by about 0.45 ns at the slow corner, which
+# the inputs must make up with hold buffers inside the setup budget. The resizer's first
+# choice, a 1 ns delay gate, overruns that budget, so the long delay cells are left out
 export HOLD_SLACK_MARGIN = 0.1
+export POST_CTS_TCL = $(SEQUENCER_DIR)/hold_repair.tcl
+export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate4sd2_1 sky130_fd_sc_hd__dlygate4sd3_1 \
+    sky130_fd_sc_hd__dlymetal6s4s_1 sky130_fd_sc_hd__dlymetal6s6s_1 \
+    sky130_fd_sc_hd__clkdlybuf4s50_1 sky130_fd_sc_hd__clkdlybuf4s50_2
 export OR_SEED = 1
 export NUM_CORES = 2
