@@ -972,6 +972,112 @@ Cells at the symmetric point in the operating point
    read 0.9632 mW against 0.9565 mW, since the unselected cells now hold the checkerboard
    instead of all ones, and ``hold`` and ``setup`` read no wrong bit (``signoff sim``).
 
+Sequencer pins (F17)
+   ``sleep_req`` and the release of ``rst_n`` went straight into the three state flops,
+   and from drain and from wake both successors differed in all three, so a late pin could
+   leave a split state such as ``ready`` with ``iso``. No encoding decided at one edge can
+   avoid it: the two successors of drain must differ in one bit, every output differs
+   between them, and one successor also differs from drain in another bit. The pins are
+   now registered at the rising edge, ``sleep_req`` into ``request`` and the release into
+   ``released`` (whose output is the asynchronous set of the others), and the state moves
+   at the falling edge in a Gray code, active 00, drain 01, sleep 11, wake 10, one bit a
+   move. ``iso`` is ``mode[1]``, ``ready`` a NOR of ``mode[1]`` and ``request``, ``sleep``
+   an AND of the three, so each output sees one changing input at a time and ``ready``
+   high holds ``mode[1]`` low. A late flop only moves a decision by a cycle. A slow
+   ``released`` is harmless too, since every flop it frees holds the value that it then
+   takes. The entry still needs two rising edges; ``ready`` and ``iso`` move at E1's
+   falling edge on wake, and the edge that takes the release stays in sleep.
+
+   Yosys maps it to eight cells: ``dfrtp_1`` (``released``), three ``dfstp_1``, one
+   ``clkinv_1`` shared by the two state flops (``opt_merge -share_all`` on the kit's
+   Liberty read with ``-lib``; without it each had its own), ``nor2_1``, ``and3_1`` and
+   ``maj3_1`` for the next ``mode[1]``. ``scripts/sequencer_cells.py`` now evaluates the
+   reset through each flop's clear and preset and each gate's Liberty function, and
+   rejects an output whose gate has an input that is not a flop.
+
+   In Verilator, whose variables start at 0, ``released`` started low with the other flops
+   clear, so asserting ``rst_n`` gave no falling edge of ``released`` and the bench saw
+   active after reset until the first clock edges (three failed checks). The RTL's
+   simulation-only start now sets ``released`` high when ``rst_n`` is high.
+
+   The model samples ``ready`` and ``sleep`` through a transparent-low latch, as the
+   macro's ready latch does, because both may now move at the falling edge, and its
+   harness waits one more edge after reset. Its figures with ``tests/cases/model/
+   parameters.txt`` are unchanged (access 1.6 ns, wake 16.4 ns, 1.00305 mW).
+
+   ``sequencer_bench`` checks the outputs and the state after both clock edges and takes
+   each state through each level of ``sleep_req`` set at six points of the cycle: 32906
+   checks, 0 failures on both parameter cases (``signoff sim`` of ``sequencer_bench``, 31 s
+   user time). The rewritten drain fault gave 274 failures on a patched copy.
+   ``sequencer_reset`` releases ``rst_n`` at six points of the cycle: 127 samples, 0
+   unknown outputs and 0 release errors (row ``sequencer_release``); with the flops reset
+   by ``rst_n`` directly, as before, it counted 36 release errors.
+
+Pin timing of the sequencer (F17)
+   ``make pin-timing`` (``scripts/pin_timing.py``) runs the mapped cells alone with the
+   macro's drive and loads: ``clk`` through 50 ohm loaded by the clock buffer's input,
+   ``sleep_req`` and ``rst_n`` through 500 ohm, 100 ps edges, and each output loaded by its
+   first buffer in the macro. A change counts as taken at an edge when the watched node
+   (``ready``, ``sleep``, or ``released`` for ``rst_n``) has moved 0.1 ns before that
+   edge's falling edge. Setup is the latest change before the edge that is taken, and hold
+   the earliest change back after it that is not; for ``rst_n``, which asserts at once,
+   hold is the earliest release after the edge that the edge does not take. Each search
+   bisects to 5 ps, at a 5 ps step limit, with the times measured between the pins' 50%
+   points. One run of the four corners made 308 simulations in 1114 s of CPU time:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - pin, change
+        - ss, 0 C
+        - ss, 85 C
+        - ff, 85 C
+        - tt, 27 C
+      * - ``sleep_req`` rising, active to drain, setup / hold
+        - 54 / -74 ps
+        - 58 / -62 ps
+        - 27 / -31 ps
+        - 35 / -43 ps
+      * - ``sleep_req`` falling, drain to active, setup / hold
+        - 82 / -50 ps
+        - 70 / -54 ps
+        - 39 / -23 ps
+        - 46 / -31 ps
+      * - ``sleep_req`` falling, sleep to wake, setup / hold
+        - 82 / -50 ps
+        - 70 / -54 ps
+        - 39 / -23 ps
+        - 46 / -31 ps
+      * - ``rst_n`` release, setup / hold
+        - -317 / 321 ps
+        - -301 / 305 ps
+        - -137 / 141 ps
+        - -196 / 200 ps
+
+   ``sleep_req`` therefore needs at most 82 ps of setup and no hold. A release of ``rst_n``
+   up to 0.3 ns after an edge is still taken at that edge, since ``released`` has its D
+   tied high, so a host that wants the next edge to take it waits 0.4 ns.
+   At a 2.5 ps step limit the ss, 85 C searches read the same figures but for the rising
+   setup, 54 against 58 ps, inside the bisection's 5 ps (477 s). Two of those runs stopped
+   on a time step too small and were repeated at 2 ps, which the script now does by itself.
+
+Sequencer flow with the pins registered
+   The flow's constraint asks both pins to arrive by their setup before the rising edge.
+   With the 0.5 ns first taken for it, the routed block missed hold on ``sleep_req`` by
+   0.15 ns at the slow corner: the clock tree delays its flops by about 0.45 ns there, and
+   the hold buffers that make that up need setup room. Two more causes came first. The
+   resizer's hold repair only offered a 1 ns delay gate for ``sleep_req``, which overran
+   the setup budget, so it inserted nothing; with the long delay cells left out
+   (``flow/sequencer/config.mk``) it inserts shorter ones. And the outputs, which now
+   move at the falling edge, missed their output delay of a fifth of the period by
+   0.84 ns at the slow corner, and a tenth of it by 0.41 ns (clock tree 0.5 ns, ``dfstp_1``
+   clock to output 1.16 ns); since ``ready`` reaches its
+   latch through two inverters and the latch closes after the latch clock's two gates, the
+   output delay is now 0.1 ns. The setup stays at the port table's 1 ns. ``sh
+   scripts/sequencer_flow.sh`` then ended with 0 violations and setup and hold slack of
+   0.031 and 0.323 ns at the slow corner and 0.676 and 0.043 ns at the fast one (56 s
+   user time).
+
 Crossings
 ---------
 

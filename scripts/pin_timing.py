@@ -280,10 +280,10 @@ class Corner:
             points = " ".join(f"{value:.6g}" for value in pwl(changes, start, self.vdd))
             self.spice.command(f"alter @{source}[pwl] = [ {points} ]")
         stop = edge + PERIOD / 2
-        # ngspice now and then stalls on a source's corner at the smaller step limits; a
-        # second start step clears it without moving the result
-        for start_step in ("1p", "2p"):
-            report = self.spice.command(f"tran {start_step} {stop:.6g} 0 {self.max_step:.6g}")
+        # ngspice now and then stalls with a time step too small at the smaller step limits;
+        # the run is then repeated once at a step limit a fifth lower
+        for max_step in (self.max_step, 0.8 * self.max_step):
+            report = self.spice.command(f"tran 1p {stop:.6g} 0 {max_step:.6g}")
             if "aborted" not in report:
                 break
         self.spice.command(f"wrdata {self.data.name} v(clk) v(sleep_req) v(rst_n) v({case.watched})")

@@ -22,7 +22,7 @@ export DIE_AREA = 0 0 40 40
 export CORE_AREA = 5.52 5.44 34.5 35.36
 export PLACE_DENSITY = 0.3
 
-# three sinks need no strong tree: the smallest clock buffer and no dummy load cut the
+# four flops need no strong tree: the smallest clock buffer and no dummy load cut the
 # clock power to a third
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
     -buf_list sky130_fd_sc_hd__clkbuf_1 -dont_use_dummy_load
@@ -31,7 +31,6 @@ export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
 # the inputs must make up with hold buffers inside the setup budget. The resizer's first
 # choice, a 1 ns delay gate, overruns that budget, so the long delay cells are left out
 export HOLD_SLACK_MARGIN = 0.1
-export POST_CTS_TCL = $(SEQUENCER_DIR)/hold_repair.tcl
 export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate4sd2_1 sky130_fd_sc_hd__dlygate4sd3_1 \
     sky130_fd_sc_hd__dlymetal6s4s_1 sky130_fd_sc_hd__dlymetal6s6s_1 \
     sky130_fd_sc_hd__clkdlybuf4s50_1 sky130_fd_sc_hd__clkdlybuf4s50_2

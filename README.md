@@ -149,10 +149,10 @@ separate run of commit 93077c1, whose circuit is the CI run's.
 | input timing, all inputs but `clk` | value |
 |---|---|
 | setup before the rising edge | 1 ns: the `setup` bench launches every input 1 ns before its edge (rows `setup` at ss, 0 and 85 C, and `setup_fast` at ff; no shorter setup was searched) |
-| hold after the rising edge | 0 ns: an input may change at the clock's 50% point |
+| hold after the rising edge | 0 ns: an input may change at the clock's 50% point; a release of `rst_n` meant for the next edge comes at least 0.4 ns after this one |
 
-All inputs but `clk` pass transparent-low latches that close at the rising edge and open
-again only after every wordline and write driver is off. Each latch delays its input, so
+All inputs but `clk`, `sleep_req` and `rst_n` pass transparent-low latches that close at
+the rising edge and open again only after every wordline and write driver is off. Each latch delays its input, so
 an input that changes at the rising edge arrives after the latch has closed. An access is
 accepted at a rising edge at which `ready` is high. The host may assert `en` with its
 address and data early and hold them until such an edge, so a read issued before sleep is
@@ -161,10 +161,25 @@ because the latched `ready` gates the wordlines, the sense enable and the write 
 
 To enter sleep the host raises `sleep_req` and must give at least two further rising
 edges of `clk` with `sleep_req` high before it stops the clock. The first edge enters the
-drain state, in which a read accepted at that edge still reaches `dout`, and the second
-opens the header. The clock may then stop low. To wake, the clock must run again: the edge
-that sees `sleep_req` low closes the header, the next raises `ready`, and the access at the
-edge after that is accepted.
+drain state and drops `ready` at once; a read accepted at that edge still reaches `dout`.
+The second opens the header and raises `iso` at its falling edge, after which the clock
+may stop low. A request dropped before the second edge raises `ready` at that edge. To
+wake, the clock must run again: the edge that sees `sleep_req` low (E0) closes the header
+at once, `ready` rises and `iso` falls at the falling edge after the next one (E1), and
+the access at the edge after that (E2) is accepted. `sleep_req` high again at E1 reopens
+the header at E1's falling edge. Reset puts the sequencer in sleep at once, with the clock
+stopped too; after `rst_n` rises, the first rising edge takes the release and stays in
+sleep, so the edge after it is the first that can wake.
+
+`sleep_req` and the release of `rst_n` reach the sequencer's flops directly. Each is taken
+by one flop at the rising edge (`request` and `released`), and the state that follows it
+moves at the falling edge, so a pin change inside the flop's setup window only moves the
+decision by a cycle and leaves no split state: every falling-edge move changes one bit of
+the Gray-coded state, and each output is one gate of flops that never change at the same
+edge. `make pin-timing` bisects their setup and hold on the sequencer's cells at transistor
+level with the macro's drive and loads. In one run at ss (0 and 85 C), ff and tt,
+`sleep_req` needed at most 82 ps of setup (ss, 0 C) and no hold, and a release of `rst_n`
+up to 0.30 ns after an edge was still taken at that edge (the design notes give the table).
 
 | state | header | precharge, sense pass | `iso` | `ready` |
 |---|---|---|---|---|
@@ -186,11 +201,15 @@ enable delay and the two sense times from the model's parameter file
 output latch runs beside the model and checks the sequencer's outputs after every edge and
 reset, the array after every edge, and `dout` 10 ps either side of each polarity's sense
 time. The directed part covers every transition of the state table, `sleep_req` toggling
-and glitching in each state, reset asserted in each state with the clock high and low and
-in sleep with the clock stopped, the wake count (the header closes at E0, `ready` rises at
-E1, and a read held from before E0 is accepted at E2), a read accepted at the request's
-edge that reaches `dout` in the drain cycle and comes back after 1 us of sleep with the
-clock stopped, and writes offered at every edge with `ready` low. A random stretch of 4000
+and glitching in each state, each state taking each level of `sleep_req` set at six
+points of the cycle before the edge (including drain cancelled and wake re-raised), with
+the outputs checked after both the rising and the falling edge, reset asserted in each
+state with the clock high and low and in sleep with the clock stopped, the wake count (the
+header closes at E0, `ready` rises and `iso` falls at E1's falling edge, and a read held
+from before E0 is accepted at E2), a read accepted at the request's edge that reaches
+`dout` in the drain cycle and comes back after 1 us of sleep with the clock stopped, and
+writes offered at every edge with `ready` low. Every change of an output checks that
+`ready` is never high with `sleep` or `iso`. A random stretch of 4000
 edges (seed 0x9E3779B9) then drives `sleep_req` in runs of 1 to 40 cycles and random
 accesses, with `en` high at 70% of the edges that follow `ready` high and 10% of the
 others. Rare resets in either clock phase, `sleep_req` glitches and clock stops in sleep
@@ -198,12 +217,16 @@ are mixed in. The bench prints `checks` and `failures`, and names each failed ch
 
 `sequencer_reset` runs the RTL alone in Icarus Verilog with every input unknown, then
 asserts `rst_n` while `clk` and `sleep_req` stay unknown or move through 0, 1, x and z. It
-counts every output bit that is x or z at 43 sample points: while reset is held, after its
+counts every output bit that is x or z at its sample points: while reset is held, after its
 release with the clock stopped and `sleep_req` unknown, and on a clocked run through every
 state with `sleep_req` known. An unknown `sleep_req` at a rising edge is a host error, so
 the unknown state it gives is printed and not counted, and the next reset, asserted with
 the clock unknown, must clear it. A second instance holds `rst_n` low from time 0, which
-gives no falling edge, and its outputs must be known as well.
+gives no falling edge, and its outputs must be known as well. Last, `rst_n` is released at
+six points of the cycle (in the low phase, 10 ps before and after a rising edge, and in the
+high phase), and `release_errors` counts samples whose outputs are not sleep up to the edge
+after the one that takes the release, wake after it, and active after the next falling
+edge but one (row `sequencer_release`).
 
 The figures are those of the CI run above; the CPU times are from `signoff sim` runs of the two benches.
 
@@ -213,7 +236,8 @@ The figures are those of the CI run above; the CPU times are from `signoff sim` 
 | sequencer_reset, unknown outputs | 0 | 0 of 43 samples | RTL, Icarus Verilog | under 1 s |
 
 The planted fault `tests/faults/drain_skipped.patch` takes the active state straight to
-sleep, and the bench on a patched copy then reports 242 failed checks. `make sequencer`
+sleep, and the bench on a patched copy reported 274 failed checks in a run of
+`scripts/sequencer_bench.sh`. `make sequencer`
 also runs the bench on a second parameter case, `tests/cases/model/parameters_equal_sense.txt`,
 with equal rise and fall sense times. The model first failed it with 7359 failed checks,
 because its two sense branches wrote the whole output latch in one time slot and the
@@ -253,6 +277,7 @@ the extracted column at tt, ss and ff.
     make plots        # the datasheet's waveform, rail and butterfly plots in doc/, from bench runs
     make characterise # the model's tables over supply at every corner, doc/model_table.rst and doc/model_supply.png
     make sequencer    # the sequencer's reset test, and its bench on each parameter case in tests/cases/model/
+    make pin-timing   # setup and hold of sleep_req and the rst_n release on the sequencer's cells at transistor level, outside CI
     make crossings    # the benches at the corners beside the specification's, once, outside CI
     make sense-statistics # sense_offset with 200 mismatch samples at ss, 0 C, and its split and offset spreads, outside CI
     make datasheet    # after make test: the datasheet's tables per corner, from that sign-off run
@@ -278,6 +303,7 @@ listed with their reasons in `signoff/pending`, and `signoff run` then ends in
 | `spice/` | column, row decoder and macro netlists above the leaves |
 | `layout/column.tcl` | the drawn column, in Magic Tcl |
 | `rtl/sleep_sequencer.sv` | sleep and wake sequencer |
+| `scripts/pin_timing.py` | setup and hold of `sleep_req` and the `rst_n` release, bisected on the sequencer's cells with the macro's drive and loads |
 | `scripts/sequencer_cells.py` | maps the sequencer to `sky130_fd_sc_hd` cells with Yosys and types them as the kit's transistor-level subcircuits, `build/cells/sleep_sequencer.spice`, for the analog benches |
 | `model/solsleepram.sv`, `model/harness.cpp` | behavioural model of the macro and its Verilator harness |
 | `flow/sequencer/`, `scripts/sequencer_flow.sh` | the sequencer's OpenROAD flow configuration and constraints, and the script that runs and times it |
