@@ -12,8 +12,9 @@ from pathlib import Path
 PERIOD = 5.0
 LAUNCH = 0.5
 SETUP = 1.0
-# stated setup of sleep_req and of the rst_n release, from make pin-timing
-REQUEST_SETUP = 0.5
+# stated setup of sleep_req and of the rst_n release: the sequencer's flow closes with it, and
+# make pin-timing finds at most 82 ps on its cells
+REQUEST_SETUP = 1.0
 EDGE = 0.1
 WORDS = 16
 BITS = 16
