@@ -114,7 +114,7 @@ gsinkblb xcol.blb 0 enable 0 2u
 
 .control
 set num_threads=1
-save v(clk) v(sae) v(dout) v(supply) v(xcol.bl) v(xcol.blb) v(xcol.rd0) v(xcol.rd1)
+save v(clk) v(sae) v(dout) v(supply) v(xcol.bl) v(xcol.blb) v(xcol.rd0) v(xcol.rd1) v(xcol.xsa_sl) v(xcol.xsa_sr)
 
 * write and read both polarities
 tran 10p 24.5n 0 20p
@@ -165,14 +165,32 @@ echo "split_mv = $&split_mv"
 * offset search
 * each trial reruns e0 alone with its sink gains, and the sense latch's sign at the falling
 * clock edge is its read. The read run's e0 gives the split per unit of gain. Trials start
-* at 0 and step out to 32, 128 and 256 mV until the read flips, then halve the bracket to 1 mV
+* at 0 and step out to 32 and 128 mV until the read flips. Inside the bracket the next trial
+* is where the latch differential falls to zero on the line through the two ends (regula
+* falsi; an end kept twice in a row has its differential halved), until two trials of
+* opposite read lie within 1 mV of split
 let volts_per_gain = split_trial / @gsinkblb[gain]
 set volts_per_gain = $&volts_per_gain
 set split_mv = $&split_mv
 set half = $&half
+let saturated = 0.7 * supply
+set saturated = $&saturated
+
+* the differential is read at four delays after sae. The line is drawn at the latest delay at
+* which both ends have their reads' signs and neither has passed 70% of the supply, or else
+* at the earliest with the reads' signs: the latch's zero settles onto the read only about
+* 0.5 ns after sae at ss, 0 C, while at ff a trial a few mV from the offset is saturated by
+* then. The search state lives in the constants plot, which outlasts each trial's
+setplot const
+compose latch_delays values 0.15e-9 0.3e-9 0.5e-9 0.8e-9
+let low_latch = 0 * latch_delays - 1
+let high_latch = 0 * latch_delays + 1
 * a bracket end of 1 V stands for one not found yet
 set low = -1
 set high = 1
+set low_split = -1
+set high_split = 1
+set moved = 0
 set target = 0
 set count = 0
 repeat 14
@@ -189,29 +207,94 @@ repeat 14
   end
   tran 10p 3.5n 0 50p
   let bitline_split = v(xcol.bl) - v(xcol.blb)
-  * a failed meas would leave the last trial's split in place
+  let latch = v(xcol.xsa_sl) - v(xcol.xsa_sr)
+  * a failed meas would leave the last trial's value in place
   let split_trial = -1
+  let t_sae = -1
   meas tran split_trial find bitline_split when v(sae)=$half rise=1
-  if split_trial eq -1
+  meas tran t_sae when v(sae)=$half rise=1
+  if (split_trial eq -1) + (t_sae lt 0)
     echo "sae did not cross in offset trial $count: no offset stands"
     quit 1
+  end
+  let latch_trial = 0 * latch_delays
+  foreach k 0 1 2 3
+    let t_latch = t_sae + latch_delays[$k]
+    let latch_at = 10
+    meas tran latch_at find latch at=$&t_latch
+    if latch_at eq 10
+      echo "the latch was not found after sae in offset trial $count: no offset stands"
+      quit 1
+    end
+    let latch_trial[$k] = latch_at
   end
   let last = length(time) - 1
   let reads_one = v(xcol.rd1)[last] gt v(xcol.rd0)[last]
   let split_trial_mv = 1e3 * split_trial
-  echo "trial $count: split $&split_trial_mv mV, reads $&reads_one"
+  let latch_trial_mv = 1e3 * latch_trial
+  echo "trial $count: split $&split_trial_mv mV, latch $&latch_trial_mv mV, reads $&reads_one"
+
   if reads_one
+    if $moved = 1
+      let low_latch = low_latch / 2
+    end
     set high = $target
     set high_split = $&split_trial
+    let high_latch = latch_trial
+    set moved = 1
   else
+    if $moved = -1
+      let high_latch = high_latch / 2
+    end
     set low = $target
     set low_split = $&split_trial
+    let low_latch = latch_trial
+    set moved = -1
   end
   destroy
-  if $high - $low lt 0.00101
+  if $high_split - $low_split lt 0.00101
     break
   end
-  let next = ($low + $high) / 2
+
+  * regula falsi at the chosen delay; where no delay has the reads' signs, which happens
+  * next to the offset, the ends are taken as just on their reads' sides
+  let signed = (low_latch lt 0) * (high_latch gt 0)
+  let usable = signed * (abs(low_latch) lt $saturated) * (abs(high_latch) lt $saturated)
+  let choice = 3
+  foreach k 3 2 1 0
+    if signed[$k]
+      let choice = $k
+    end
+  end
+  foreach k 0 1 2 3
+    if usable[$k]
+      let choice = $k
+    end
+  end
+  set choice = $&choice
+  let low_at = low_latch[$choice]
+  let high_at = high_latch[$choice]
+  if low_at ge 0
+    let low_at = -1e-6
+  end
+  if high_at le 0
+    let high_at = 1e-6
+  end
+  let next = ($low * high_at - $high * low_at) / (high_at - low_at)
+  * keep the next trial 0.4 mV inside the bracket, so that an end whose differential sits next
+  * to zero cannot hold the search in place
+  let room = ($high - $low) / 4
+  if room gt 0.0004
+    let room = 0.0004
+  end
+  if next lt $low + room
+    let next = $low + room
+  end
+  if next gt $high - room
+    let next = $high - room
+  end
+
+  * step out until the read flips
   if $low lt -0.5
     let next = -0.032
     if $high ne 0
@@ -230,7 +313,7 @@ repeat 14
   end
   set target = $&next
 end
-if $high - $low gt 0.00101
+if $high_split - $low_split gt 0.00101
   echo "the search ran out of trials: no offset stands"
   quit 1
 end
