@@ -770,9 +770,7 @@ def startup_bench():
     """Power-down to 0 V, supply ramp up with reset low and the clock stopped, then wake, write and read."""
     down, off_end, ramp = 5.0, 2000.0, 10000.0
     on = off_end + ramp
-    # the rail's time constant at ss, 0 C is about 54 us (doc/design_notes.rst): wait 7 of them.
-    # The rail's distance at ss read 3.999% with a 2 us step limit, 4.006% with 1 us and 3.980%
-    # with 100 ns
+    # the rail's time constant at ss, 0 C is about 54 us (doc/design_notes.rst): wait 7 of them
     check = on + 400000.0
     host = Host()
     edge = wake(host, check + 5.0)
@@ -788,9 +786,16 @@ def startup_bench():
     last = host.clock(check + 5.0, int((reads[-1][0] - check - 5.0) / PERIOD) + 2)
     stop = last + PERIOD
     ramp_pwl = f"pwl(0 {{level}} {down:.1f}n {{level}} {down + 10:.1f}n 0 {off_end:.1f}n 0 {on:.1f}n {{level}})"
+    # bench-only break points every 2 us up to 2 us past the ramp, and a 5 us step limit in
+    # the wait after them. With a 4 us limit through the ramp a cell at ff came up at its
+    # symmetric point and held the rail 29% low for the whole wait
+    steps = " ".join(f"{k}u 0" for k in range(2, int(on / 1000.0) + 3, 2))
     supplies = "\n".join([f"vdd vdd 0 {ramp_pwl.format(level='{vdd}')}",
                           f"vdda vdda 0 {ramp_pwl.format(level='{vdda}')}",
-                          "vsupply supply 0 {vdd}"])
+                          "vsupply supply 0 {vdd}",
+                          "* break points through the power cycle and the ramp, bench only",
+                          f"vsteps steps 0 pwl(0 0 {steps})",
+                          "rsteps steps 0 1k"])
     text = f"""solsleepram start-up of the clamp-held rail: supply ramp from 0 V in sleep, then wake, write, read
 {HEADER}
 
@@ -804,7 +809,7 @@ def startup_bench():
 .control
 {CONTROL}
 save v(supply) v(xmac.vvdd) v(vdda) {dout_probes()}
-tran 1n {stop:.1f}n 0 2u
+tran 1n {stop:.1f}n 0 5u
 let supply = v(supply)[0]
 meas tran rail_op_v find v(xmac.vvdd) at=1n
 meas tran off_rail_v find v(xmac.vvdd) at={off_end:.1f}n
