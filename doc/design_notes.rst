@@ -305,8 +305,9 @@ Sense enable against the offset (F3, ``sense_offset``)
    The ``sense_offset`` bench runs one column with the row decoder's real sense-enable
    chain; the other 15 columns are stand-ins of their gates on the shared controls, their
    wire from the column's capacitance extraction, and their cells on word 0. A trial
-   cycle with both wordline groups off finds the amplifier's input offset by bisecting a
-   bench current sink on one bitline, and the same sample then writes and reads 0 and 1.
+   cycle with both wordline groups off finds the amplifier's input offset by a bracketing
+   search on a bench current sink on one bitline (offset search, below), and the same
+   sample then writes and reads 0 and 1.
    The row takes the smaller split at ``sae`` 50% less the offset. Its limit of 50 mV
    covers what the bench does not hold: the decoder stubs are estimates, and a 50% error
    in them moves ``sae`` by about 10 ps, or 9 mV of split at ss, 0 C, where the split grows
@@ -971,6 +972,167 @@ Cells at the symmetric point in the operating point
    checkerboard through the operating point like the other macro benches. ``power`` at tt
    read 0.9632 mW against 0.9565 mW, since the unselected cells now hold the checkerboard
    instead of all ones, and ``hold`` and ``setup`` read no wrong bit (``signoff sim``).
+
+Offset search by interpolation
+   The ``sense_offset`` bench found the offset by bisection: a trial at 0, a step out to
+   32 and 128 mV until the read flipped, then halving until the bracket was 1 mV wide, seven
+   trials in most samples and ten beyond 32 mV. A hand run of sample 14 at ss, 0 C spent
+   6.1 s in the write and read run, 2 s reading the netlist and about 0.47 s a trial, of
+   which 0.13 s was the trial's operating point, so the trials took about a third of a
+   sample. The search keeps the step out, the bracket and every failure exit, and the
+   offset is still the mean of the splits at the two ends, but each trial inside the
+   bracket is now placed by regula falsi on the sense latch's differential
+   ``v(xcol.xsa_sl) - v(xcol.xsa_sr)`` after ``sae``. An end kept twice in a row has its
+   differential halved (the Illinois step), and the search ends when two trials of
+   opposite read lie within 1 mV of split.
+
+   No single delay after ``sae`` serves every corner. At ss, 0 C the differential's zero
+   settles onto the read late: in sample 14 it lay about 6 mV from the read's flip 0.15 ns
+   after ``sae`` and about 0.4 mV at 0.5 ns, and a trial within 0.4 mV of the flip still
+   showed the wrong sign at 0.8 ns. At ff the differential 0.5 ns after ``sae`` is
+   saturated for every trial more than about 2 mV from the offset, and a search at that
+   delay alone took seven trials in the column configuration's ff run, as many as the
+   bisection. The bench therefore reads the differential at 0.15, 0.3, 0.5 and 0.8 ns and
+   draws the line at the latest delay at which both ends have their reads' signs and
+   neither has passed 70% of the supply, or else at the earliest with the reads' signs.
+   Each trial is kept 0.4 mV inside the bracket, so that an end whose differential has the
+   wrong sign next to the offset cannot hold the search in place. Both searches on the
+   same fixed-seed samples (``signoff sim``, two runs at a time on a machine shared with
+   other work, user time):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Trials
+        - CPU
+        - Largest offset difference
+        - Smallest margin
+      * - ss, 0 C, 30 samples
+        - 219, now 156
+        - 326.7 s, now 302.4 s
+        - 0.87 mV (sample 4)
+        - 93.46 mV, now 93.24 mV
+      * - sf, 0 and 85 C, 30 samples each
+        - 435, now 312
+        - 665.6 s, now 560.7 s
+        - 0.71 mV
+        - 185.71 mV, now 186.16 mV
+      * - ``signoff/column.toml``, tt, ss and ff
+        - 21, now 10
+        - 35.8 s, now 25.5 s
+        - 0.36 mV (ff)
+        - 227.18 mV, now 227.46 mV
+
+   The offsets differ by 0.08 mV on average at ss and 0.03 mV at sf, inside the 1 mV
+   bracket of either search, no sample read wrong, and ``sense_margin_spread`` at ss read
+   92.04 mV against 92.36 mV. Run side by side, one sample at a time each, the two searches
+   took 287.2 s and 261.0 s for the 30 samples at ss, 0 C, 9% less, since the write and
+   read run and the netlist stay. Forcing each failure in a hand run (a read that never
+   flips, three trials at most, a differential read after the trial's end) stopped the run
+   with no offset.
+
+Start-up settle
+   A hand run of the ``startup`` deck at ss, stopped at each phase for ``rusage all``,
+   spent about 10 s reading the netlist, 20 s in the operating point in sleep (94
+   iterations of gmin stepping), 1.6 s in the power-down and the 2 us off, 3.4 s in the
+   10 us ramp, 7.5 s in the 400 us wait (206 steps at the 2 us limit) and 31 s in the 40 ns
+   of wake, writes and reads (314 steps). The operating point is the rail's reference and
+   the accesses are the ``startup`` row, so only the wait is left to cut.
+
+   A step limit of 4 to 40 us for the whole run read the rail at ss within 0.004% of the
+   2 us run, but at ff 4 and 8 us read 29.1% against 0%, and 20 us read 31.4% at fs. With
+   the coarser steps through the ramp one cell at ff (word 1 of column 0) came up at its
+   symmetric point, 0.43 V on both nodes, and its crowbar current held the rail at 0.899 V
+   for the whole wait, while with 1 and 2 us steps the rail came back to its
+   operating-point level. The ramp therefore keeps 2 us steps, now from bench-only break
+   points every 2 us up to 14 us, and the wait after them runs at a 5 us limit. With 10 and 20 us in the wait, tt read 0.3929% and 0.3805% against
+   0.3994%, so 5 us is the longest limit tried that keeps every corner within 0.01%
+   (``signoff sim`` at each corner):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - 2 us limit
+        - Break points, 5 us in the wait
+      * - tt
+        - 0.3994%
+        - 0.3978%
+      * - ss
+        - 3.9994%
+        - 3.9973%
+      * - ff
+        - 0%
+        - 0%
+      * - sf
+        - 2.4732%
+        - 2.4700%
+      * - fs
+        - 0.0075%
+        - 0.0001%
+
+   No corner read a wrong bit either way. The hand run at tt took 2863 iterations against
+   3094, and the five ``signoff sim`` runs 336 s against 398 s of user time, measured under
+   different loads. The bench draws no mismatch, so at ff its pass rests on the solver's
+   rounding breaking the cells' symmetry at power-up.
+
+Operating point of the model bench
+   The ``model`` bench's sleep-to-hold block run already starts as the macro benches do:
+   its deck takes the generator's checkerboard ``.ic`` and nodesets and ``noopiter``. A
+   hand run of that deck at ss with ``rusage all`` took 46 s: 12 s reading the netlist,
+   17 s in the operating point (94 iterations of gmin stepping) and 20 s in the transient
+   (410 steps). The 522 iterations and 3.5 CPU-minutes under the model bench's run time
+   above were counted before the benches set ``noopiter``. The whole bench took 119 s at
+   ss and 120 s at tt (``signoff sim``), about half of it the whole-macro read, and was left
+   as it is.
+
+Profile of a macro run
+   A hand copy of the ``macro`` deck at tt, stopped at each phase for ``rusage all``, took
+   329 s of user time; a copy without the stops, run beside it, took 330 s and read the
+   rail residual at 0.2001% in both. Reading the netlist took 12.5 s and the operating
+   point in sleep 17.7 s (95 iterations). The transient took 304 s over 4402 accepted and 698
+   rejected steps and 25465 iterations, 76% of it in loading the matrix (device
+   evaluation), 12% in factoring it and 3% in the truncation check:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Phase
+        - Steps
+        - Iterations
+        - Time
+      * - 1 to 95 ns: wake and 16 address-unique writes
+        - 1099
+        - 6513
+        - 78.0 s
+      * - 95 to 175 ns: 16 reads
+        - 917
+        - 5447
+        - 62.4 s
+      * - 175 to 262.5 ns: checkerboard writes, the read at the request, sleep entry
+        - 1070
+        - 6327
+        - 75.6 s
+      * - 262.5 to 265 ns: the settled-start pull
+        - 40
+        - 181
+        - 2.2 s
+      * - 265 to 1265 ns: 1 us of sleep with the clock stopped
+        - 108
+        - 239
+        - 2.9 s
+      * - 1265 to 1290 ns: clock restart and wake
+        - 216
+        - 1143
+        - 13.1 s
+      * - 1290 to 1375 ns: 16 reads after the wake
+        - 962
+        - 5688
+        - 67.9 s
+
+   About 4.2 s go to each 5 ns cycle with an access, and the microsecond of sleep costs
+   less than one cycle, so the run's time is the count of accesses: 65 of them.
 
 Crossings
 ---------
