@@ -364,7 +364,7 @@ vpull pull 0 pwl(0 0 {pull_on:.3f}n 0 {pull_on + 0.1:.3f}n {{vdd}} {pull_off:.3f
 
 .control
 {CONTROL}
-save v(supply) clk sleep_req ready v(xmac.sleep) {dout_probes()} i(vdda) v(vdda) v(pull)
+save v(supply) clk sleep_req ready v(xmac.sleep) {dout_probes()} i(vdda) i(vdd) v(vdda) v(pull)
 save {" ".join(f"v({node}) i(vsense{k})" for k, node in enumerate(nodes))}
 save {" ".join(f"v(xmac.xcol{b}.q{w})" for w in range(WORDS) for b in range(BITS))}
 * a 10 ns step limit lets the microsecond of sleep pass in about 100 steps; the active cycles'
@@ -388,8 +388,10 @@ meas tran rail_end_v find v(xmac.vvdd) at={sleep_end:.3f}n
 {cell_checks(CHECKER, sleep_end, "pattern_errors_sleep")}
 {echo(["supply", "pattern_errors_op", "pattern_errors_release", "pattern_errors_sleep", "rail_v", "rail_end_v", "vdda_op_na", "rail_cap_ff", "bitline_cap_ff", "residual_pct", "bitline_residual_pct"], "flags.txt")}
 meas tran inrush_a min i(vdda) from={request_fall:.3f}n to={accept:.3f}n
+meas tran inrush_vdd_a min i(vdd) from={request_fall:.3f}n to={accept:.3f}n
 let inrush_ma = -1e3 * inrush_a
-{echo(["inrush_ma"])}
+let inrush_vdd_ma = -1e3 * inrush_vdd_a
+{echo(["inrush_ma", "inrush_vdd_ma"])}
 wrdata dout.txt clk sleep_req ready v(xmac.sleep) v(xmac.vvdd) v(xmac.xcol0.bl) v(xmac.xcol0.blb) {dout_probes()}
 wrdata sleep_waves.txt clk sleep_req ready v(xmac.sleep) v(xmac.vvdd) v(vdda) v(pull)
 .endc
@@ -803,15 +805,20 @@ def startup_bench():
 
 .control
 {CONTROL}
-save v(supply) v(xmac.vvdd) v(vdda) {dout_probes()}
+save v(supply) v(xmac.vvdd) v(vdda) i(vdda) i(vdd) {dout_probes()}
 tran 1n {stop:.1f}n 0 2u
 let supply = v(supply)[0]
 meas tran rail_op_v find v(xmac.vvdd) at=1n
 meas tran off_rail_v find v(xmac.vvdd) at={off_end:.1f}n
 meas tran rail_end_v find v(xmac.vvdd) at={check:.1f}n
 let rail_error_pct = 100 * abs(rail_end_v - rail_op_v) / rail_op_v
+* peak pin currents from the end of the ramp, the wake after start-up included
+meas tran inrush_a min i(vdda) from={on:.1f}n to={stop:.1f}n
+meas tran inrush_vdd_a min i(vdd) from={on:.1f}n to={stop:.1f}n
+let inrush_ma = -1e3 * inrush_a
+let inrush_vdd_ma = -1e3 * inrush_vdd_a
 {read_checks(reads, "errors")}
-{echo(["rail_op_v", "off_rail_v", "rail_end_v", "rail_error_pct", "errors"])}
+{echo(["rail_op_v", "off_rail_v", "rail_end_v", "rail_error_pct", "inrush_ma", "inrush_vdd_ma", "errors"])}
 .endc
 .end
 """
@@ -870,8 +877,8 @@ vdd vdd 0 {{vdd}}
 vdda vdda 0 {{vdda}}
 vsupply supply 0 {{vdd}}
 
-* header leaf in sleep (gate high) with its clamp
-xhdr vdd vvdd vdda vdd 0 header
+* header leaf in sleep (sleep high) with its clamp
+xhdr vdd vvdd vdda vdd 0 awake header
 
 * array equivalent in sleep, checkerboard: the devices of the leaf cells with m = count
 {chr(10).join(wrap(line) for line in array)}

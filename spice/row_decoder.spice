@@ -34,8 +34,63 @@ xmnc n2 c vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn
 + pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends rd_nand3
 
+.subckt rd_nor2 a b y vdd vss wn=0.42 wp=0.84
+xmpa y_p a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*0.29}
++ pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmpb y b y_p vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*0.29}
++ pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmna y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*0.29}
++ pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmnb y b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*0.29}
++ pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends rd_nor2
+
+* precharge driver. On wake pre_b first rests at the gate level of a diode-connected reference
+* pfet fed by a sink, so the 32 precharge pfets recharge the bitlines at a mirrored current; when
+* awake rises the reference lets go and the sink ramps pre_b down, and late, a slow copy of awake,
+* then closes the pull-down stack as in every active cycle. Nothing draws current outside wake
+.subckt rd_precharge pre_on sleep awake pre_b vdda vdd vss
+xsl sleep sleep_n vdd vss rd_inv
+
+* last stage on vdda, so that the precharge pfets are off in sleep with vdd below vdda; the
+* sizes and the stack are those of the nand2 that drove pre_b before, so active cycles see the same edge
+xmpa pre_b pre_on vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpb pre_b sleep_n vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmna pre_b pre_on n1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnb n1 late vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* late: L = 0.4 um pull-up, a rise of about 0.5 ns at ss, 0 C, so that the stack takes pre_b
+* from the sink's ramp without a step in the bitline current
+xla awake awake_n vdd vss rd_inv
+xmlp late awake_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmln late awake_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wake phases: hold while the reference sets pre_b, start while the sink pulls
+xhold sleep awake hold vdd vss rd_nor2
+xstart sleep late start vdd vss rd_nor2
+
+* reference, 2.4 um against the 19.2 um of precharge pfets on vdda: with the sink below, about
+* 0.3 mA into the bitlines at ss, 0 C and 0.45 mA at tt, 0 C
+xmref ref ref vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=2.4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+* 2 um, so that the sink's current leaves pre_b within about 30 mV of the reference
+xmsw ref hold pre_b vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* sink, L = 1 um: about 50 uA at ss, 0 C; its gate drive and pre_b's level set the mirrored current.
+* Through the stack's first nfet instead of on pre_b, it and the kick gave 0.1 mA more in-rush
+xmsink pre_b start vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* kick: five inverter delays of 1.8 um take pre_b from vdda to just above the reference level,
+* which the sink alone would take about 1 ns to reach
+xk1 sleep_n k1 vdd vss rd_inv
+xk2 k1 k2 vdd vss rd_inv
+xk3 k2 k3 vdd vss rd_inv
+xk4 k3 k4 vdd vss rd_inv
+xk5 k4 k5 vdd vss rd_inv
+xmka pre_b sleep_n kick vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.8 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xmkb kick k5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.8 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+.ends rd_precharge
+
 .subckt row_decoder clk a0 a0b a1 a1b a2 a2b a3 a3b en we web rdy sleep iso
-+ lclk lclkb pre_b wen_b sae cut sleep_b
++ lclk lclkb pre_b wen_b sae cut sleep_b awake
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda vdd vss
 
 * clock buffer
@@ -102,8 +157,7 @@ cwenw wen_b vss 5f
 * in wake no access is accepted, so the bitlines recharge from E0 instead of its falling edge
 xiso iso iso_b vdd vss rd_inv
 xpor lclk iso_b pre_on vdd vss rd_nand2 wn=1.5 wp=1.5
-* last stage on vdda, so that the precharge pfets are off in sleep with vdd below vdda
-xpre pre_on sleep_b pre_b vdda vss rd_nand2 wn=2 wp=2
+xpre pre_on sleep awake pre_b vdda vdd vss rd_precharge
 * estimate: 5 fF for the undrawn run from the decoder to the first column; the run across
 * the array is drawn in the columns and comes with their extraction
 cprew pre_b vss 5f

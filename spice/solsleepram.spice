@@ -50,7 +50,7 @@ xld15 din15 d15 db15 lclk lclkb vdd vss latch
 
 * decoder and control
 xrow clk a0 a0b a1 a1b a2 a2b a3 a3b en_l we_l we_lb rdy_l sleep iso
-+ lclk lclkb pre_b wen_b sae cut sleep_b
++ lclk lclkb pre_b wen_b sae cut sleep_b awake
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda vdd vss row_decoder
 
 * estimates: 2 fF for the undrawn stub from each wordline driver to the first column; the
@@ -107,7 +107,7 @@ xcol15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + pre_b wen_b d15 db15 sae cut sleep_b iso dout15 vvdd vdda vdd vss column
 
 * retention rail
-xhdr sleep vvdd vdda vdd vss header
+xhdr sleep vvdd vdda vdd vss awake header
 * estimate: 5 fF for the undrawn run from the header to the first column; the rail across the
 * array is drawn in the columns and comes with their extraction
 cvvddw vvdd vss 5f
