@@ -52,15 +52,15 @@ xmnb y b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*
 .subckt rd_precharge pre_on sleep awake pre_b vdda vdd vss
 xsl sleep sleep_n vdd vss rd_inv
 
-* last stage on vdda, so that the precharge pfets are off in sleep with vdd below vdda; the
-* sizes and the stack are those of the nand2 that drove pre_b before, so active cycles see the same edge
+* last stage on vdda, so that the precharge pfets are off in sleep with vdd below vdda; in active
+* cycles this is the 2 um nand2 of pre_on and a level that stays high, as the access timing assumes
 xmpa pre_b pre_on vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpb pre_b sleep_n vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmna pre_b pre_on n1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnb n1 late vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* late: L = 0.4 um pull-up, a rise of about 0.5 ns at ss, 0 C, so that the stack takes pre_b
-* from the sink's ramp without a step in the bitline current
+* late: L = 0.4 um pull-up, so that the stack takes pre_b from the sink's ramp without a step in
+* the bitline current
 xla awake awake_n vdd vss rd_inv
 xmlp late awake_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmln late awake_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -69,17 +69,17 @@ xmln late awake_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 a
 xhold sleep awake hold vdd vss rd_nor2
 xstart sleep late start vdd vss rd_nor2
 
-* reference, 2.4 um against the 19.2 um of precharge pfets on vdda: with the sink below, about
-* 0.3 mA into the bitlines at ss, 0 C and 0.45 mA at tt, 0 C
+* reference, 2.4 um against the 19.2 um of precharge pfets on vdda, which carry up to eight
+* times its current
 xmref ref ref vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=2.4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
-* 2 um, so that the sink's current leaves pre_b within about 30 mV of the reference
+* 2 um, so that the sink's current drops under 0.1 V across it
 xmsw ref hold pre_b vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* sink, L = 1 um: about 50 uA at ss, 0 C; its gate drive and pre_b's level set the mirrored current.
-* Through the stack's first nfet instead of on pre_b, it and the kick gave 0.1 mA more in-rush
+* sink, L = 1 um: 34 uA at ss, 0 C and 53 uA at tt, 0 C through the reference. The sink and the
+* kick sit on pre_b: below the stack's first nfet they gave 0.17 mA more in-rush at tt, 0 C
 xmsink pre_b start vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* kick: five inverter delays of 1.8 um take pre_b from vdda to just above the reference level,
-* which the sink alone would take about 1 ns to reach
+* kick: for five inverter delays 1.8 um take pre_b from vdda to about the reference level, which
+* the sink alone would take about 1 ns to reach
 xk1 sleep_n k1 vdd vss rd_inv
 xk2 k1 k2 vdd vss rd_inv
 xk3 k2 k3 vdd vss rd_inv
