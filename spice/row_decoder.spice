@@ -72,21 +72,23 @@ xstart sleep late start vdd vss rd_nor2
 * reference, 2.4 um against the 19.2 um of precharge pfets on vdda, which carry up to eight
 * times its current
 xmref ref ref vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=2.4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
-* 2 um, so that the sink's current drops under 0.1 V across it
-xmsw ref hold pre_b vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* switch, 1 um: pre_b settles a little below the reference, which the bitlines' recovery at ss
+* needs; off in active cycles, where its drain is all that pre_b sees of it
+xmsw ref hold pre_b vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * sink, L = 1 um: 34 uA at ss, 0 C and 53 uA at tt, 0 C through the reference. The sink and the
 * kick sit on pre_b: below the stack's first nfet they gave 0.17 mA more in-rush at tt, 0 C
 xmsink pre_b start vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* kick: for five inverter delays 1.8 um take pre_b from vdda to about the reference level, which
-* the sink alone would take about 1 ns to reach
+* kick: for five inverter delays 1.5 um take pre_b from vdda to about the reference level, which
+* the sink alone would take about 1 ns to reach. The device that is off in active cycles sits on
+* pre_b: the other way round pre_b carried the on device's channel, 11 uW more at tt
 xk1 sleep_n k1 vdd vss rd_inv
 xk2 k1 k2 vdd vss rd_inv
 xk3 k2 k3 vdd vss rd_inv
 xk4 k3 k4 vdd vss rd_inv
 xk5 k4 k5 vdd vss rd_inv
-xmka pre_b sleep_n kick vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.8 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xmkb kick k5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.8 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xmka pre_b k5 kick vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmkb kick sleep_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends rd_precharge
 
 .subckt row_decoder clk a0 a0b a1 a1b a2 a2b a3 a3b en we web rdy sleep iso
