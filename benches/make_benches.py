@@ -778,6 +778,7 @@ def startup_bench():
     check = on + 400000.0
     host = Host()
     edge = wake(host, check + 5.0)
+    first_access = edge
     words = [(5, 0x5555), (10, 0xAAAA)]
     for k, (word, data) in enumerate(words):
         host.access(edge + k * PERIOD, True, word, data)
@@ -812,9 +813,10 @@ meas tran rail_op_v find v(xmac.vvdd) at=1n
 meas tran off_rail_v find v(xmac.vvdd) at={off_end:.1f}n
 meas tran rail_end_v find v(xmac.vvdd) at={check:.1f}n
 let rail_error_pct = 100 * abs(rail_end_v - rail_op_v) / rail_op_v
-* peak pin currents from the end of the ramp, the wake after start-up included
-meas tran inrush_a min i(vdda) from={on:.1f}n to={stop:.1f}n
-meas tran inrush_vdd_a min i(vdd) from={on:.1f}n to={stop:.1f}n
+* peak pin currents from the end of the ramp to the edge that accepts the first access, the wake
+* after start-up included; the writes after it draw access current, 2.5 mA on vdda at ff
+meas tran inrush_a min i(vdda) from={on:.1f}n to={first_access:.1f}n
+meas tran inrush_vdd_a min i(vdd) from={on:.1f}n to={first_access:.1f}n
 let inrush_ma = -1e3 * inrush_a
 let inrush_vdd_ma = -1e3 * inrush_vdd_a
 {read_checks(reads, "errors")}
