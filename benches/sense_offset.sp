@@ -8,9 +8,9 @@ vdd vdd 0 {vdd}
 vdda vdda 0 {vdda}
 vsupply supply 0 {vdd}
 
-* decoder and one column, array rail at vdda as in active mode
+* decoder and one column, array rail at vdda and the wake level high as in active mode
 xrow clk a0 a0b a1 a1b a2 a2b a3 a3b en we web rdy sleep iso
-+ lclk lclkb pre_b wen_b sae cut sleep_b
++ lclk lclkb pre_b wen_b sae cut sleep_b vdda
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda vdd 0 row_decoder
 xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + pre_b wen_b d db sae cut sleep_b iso dout vdda vdda vdd 0 column
