@@ -7,10 +7,27 @@ E {}
 T {gate driver, first stage} 125 -205 0 0 0.2 0.2 {}
 T {gate driver, first stage} 125 -85 0 0 0.2 0.2 {}
 T {wake level on vdda in two stages, each with its input low or at vdda in sleep, so that vdd below vdda turns no pfet on} 625 -205 0 0 0.2 0.2 {}
+T {wake level on vdda} 625 -85 0 0 0.2 0.2 {}
+T {wake level on vdda, second stage} 1125 -205 0 0 0.2 0.2 {}
+T {wake level on vdda, second stage} 1125 -85 0 0 0.2 0.2 {}
 T {delay, L = 1.15 um nfets: awake follows the wake by about 1.5 ns at ss, 0 C and 0.9 ns at tt, 0 C, when the rail and the bitlines are mostly back} 1625 -205 0 0 0.2 0.2 {}
+T {delay, long nfet} 1625 -85 0 0 0.2 0.2 {}
+T {delay} 2125 -205 0 0 0.2 0.2 {}
+T {delay, long nfet} 2125 -85 0 0 0.2 0.2 {}
+T {delay} 2625 -205 0 0 0.2 0.2 {}
+T {delay, long nfet} 2625 -85 0 0 0.2 0.2 {}
+T {delay} 3125 -205 0 0 0.2 0.2 {}
+T {delay, long nfet} 3125 -85 0 0 0.2 0.2 {}
 T {awake: the wake level and its delayed copy, so that sleep opens both stages at once} 3625 -205 0 0 0.2 0.2 {}
+T {awake gate} 3625 -85 0 0 0.2 0.2 {}
+T {awake gate} 4125 -205 0 0 0.2 0.2 {}
+T {awake gate} 4125 -85 0 0 0.2 0.2 {}
 T {L = 0.4 um: awake rises over about 0.5 ns at ss, 0 C, so that the second stage and the precharge's pull-down close without a step in current} 4625 -205 0 0 0.2 0.2 {}
+T {awake falls at once on sleep} 4625 -85 0 0 0.2 0.2 {}
 T {start: from wake to awake; it drives nfets only, so it runs on vdd} 5125 -205 0 0 0.2 0.2 {}
+T {start gate} 5125 -85 0 0 0.2 0.2 {}
+T {start gate} 5625 -205 0 0 0.2 0.2 {}
+T {start gate} 5625 -85 0 0 0.2 0.2 {}
 T {holds the weak stage off in sleep} 6125 -205 0 0 0.2 0.2 {}
 T {L = 0.6 um: the weak stage opens fully over about 0.5 ns once awake rises} 6125 -85 0 0 0.2 0.2 {}
 T {reference, 0.75 um: the 16 um weak stage carries about 0.37 mA into the rail at ss, 0 C and 0.6 mA at tt, 0 C} 6625 -205 0 0 0.2 0.2 {}
@@ -18,8 +35,9 @@ T {joins the reference to the weak stage's gate during start; apart in sleep and
 T {sink, L = 1 um: about 22 uA at ss, 0 C and 36 uA at tt, 0 C, the current that the weak stage mirrors} 7125 -205 0 0 0.2 0.2 {}
 T {kick: for one delay stage after the wake, takes the weak stage's gate most of the way to the reference level, which the sink alone reaches in about 1 ns} 7125 -85 0 0 0.2 0.2 {}
 T {weak stage, 16 um held at the reference's gate level: a nearly constant, limited current while the rail comes up} 7625 -205 0 0 0.2 0.2 {}
+T {kick, off once d1 falls} 7625 -85 0 0 0.2 0.2 {}
 T {strong stage's gate driver on vdda, so that the header is off in sleep with vdd below vdda} 8125 -205 0 0 0.2 0.2 {}
-T {L = 0.5 um: the strong stage closes over about 0.5 ns} 8125 -85 0 0 0.2 0.2 {}
+T {L = 0.5 um: the strong stage closes over about 0.5 ns once awake rises} 8125 -85 0 0 0.2 0.2 {}
 T {strong stage, 16 um: with the weak stage, 32 um in active cycles against the rail's droop} 8625 -205 0 0 0.2 0.2 {}
 T {diode clamp, long channel for a 0.5 V drop at ff} 8625 -85 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -260 0 0 {name=p1 lab=sleep}

@@ -972,6 +972,185 @@ Cells at the symmetric point in the operating point
    read 0.9632 mW against 0.9565 mW, since the unselected cells now hold the checkerboard
    instead of all ones, and ``hold`` and ``setup`` read no wrong bit (``signoff sim``).
 
+Wake in-rush
+------------
+
+The first cut closed its 16 um header at once on a rail clamped 0.6 to 0.7 V below ``vdda``,
+and about 1 ns later the precharge closed on 32 bitlines that float near 0.3 V at ss and
+sf, 0 C. The ``vdda`` pin then peaked at 1.35 mA at ss, 0 C in the ``wake`` bench, 1.82 mA at
+tt, 0 C and 1.52 mA at ff, 85 C. Three rows of the project's own now hold the peak to 1 mA:
+``inrush`` on the ``macro`` bench at every corner, ``wake_inrush`` on the ``wake`` bench at
+ss, 0 and 85 C, and ``startup_inrush`` on the ``startup`` bench at every corner. The
+``macro`` and ``startup`` benches print the ``vdd`` pin's peak beside it.
+
+Budget
+   At ss, 0 C a wake takes about 1.3 pC from ``vdda``, 0.7 pC into the rail and 0.6 pC into
+   the bitlines, and ``wake_recovery`` wants both back within 3.3 ns of E0, of which the
+   sequencer and its buffers take 0.45 ns: 0.5 mA on average if the current is flat. Every
+   current that a device sets here rises 1.5 to 1.6 times from ss, 0 C to tt, 0 C, where
+   the bitlines still float at 0.7 V, so the current at ss, 0 C can be at most about
+   0.6 mA. Both recharges therefore run at a nearly constant, mirrored current, and the
+   full-strength devices close only once most of the charge has moved.
+
+Header (``cells/header.sch``)
+   A 16 um weak stage and the 16 um strong stage, with the clamp. From the wake until
+   ``awake`` the weak stage's gate is held at the level of a diode-connected 0.75 um
+   reference pfet fed by a sink, so the rail takes about 0.37 mA at ss, 0 C and 0.6 mA at
+   tt, 0 C. A kick of two series nfets, on for one delay stage, brings that gate from
+   ``vdda`` to near the reference level at once. ``awake`` rises about 1.5 ns after the wake
+   at ss, 0 C and 0.9 ns at tt, 0 C, from four inverters with L = 1.15 um nfets and a slow
+   last stage; it then takes both gates to 0 over 0.5 to 0.8 ns. A switch joins the reference
+   to the gate only during the wake, so nothing draws current in sleep or in active cycles.
+   The header gives ``awake`` to the row decoder.
+
+Precharge (``rd_precharge`` in ``spice/row_decoder.spice``)
+   The same scheme on ``pre_b``: a 2.4 um reference pfet and a sink mirror onto the 19.2 um
+   of precharge pfets, and a kick of five inverter delays brings ``pre_b`` near the
+   reference level. When ``awake`` rises the reference lets go and the sink ramps ``pre_b``
+   down, and ``late``, a slow copy of ``awake``, then closes the pull-down stack. In active
+   cycles and in sleep the driver is the 2 um nand2 of before, of ``pre_on`` and a level
+   that is high in active cycles and low in sleep. ``pre_b`` carries three more drains
+   (the 1 um switch, the sink and the kick's off device).
+
+Figures, ``signoff sim`` of the commit that adds this section's circuits (bench, corner,
+CPU seconds of the run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Peak ``vdda``
+     - Peak ``vdd``
+     - Recovery
+     - Wake
+   * - ``wake``, ss, 0 C (454 s for both temperatures)
+     - 0.853 mA
+     - 0.510 mA
+     - 3.089 ns
+     - 16.26 ns
+   * - ``wake``, ss, 85 C
+     - 0.343 mA
+     - 0.545 mA
+     - 3.014 ns
+     - 16.25 ns
+   * - ``wake``, tt, 27 C (229 s)
+     - 0.806 mA
+     - 0.829 mA
+     - 2.126 ns
+     - 15.79 ns
+   * - ``wake``, tt, 0 C (239 s)
+     - 0.978 mA
+     - 0.828 mA
+     - 2.028 ns
+     - 15.78 ns
+   * - ``wake``, ff, 85 C (244 s)
+     - 0.801 mA
+     - 1.229 mA
+     - 1.681 ns
+     - 15.57 ns
+   * - ``macro``, ff (379 s)
+     - 0.754 mA
+     - 1.162 mA
+     -
+     -
+   * - ``macro``, tt (381 s)
+     - 0.779 mA
+     - 0.835 mA
+     -
+     -
+   * - ``startup``, ss (83 s)
+     - 0.739 mA
+     - 0.869 mA
+     -
+     -
+   * - ``startup``, ff (89 s)
+     - 0.718 mA
+     - 2.093 mA
+     -
+     -
+   * - ``macro``, ss (390 s)
+     - 0.708 mA
+     - 0.506 mA
+     -
+     -
+   * - ``macro``, sf (424 s)
+     - 0.872 mA
+     - 0.541 mA
+     -
+     -
+   * - ``macro``, fs (389 s)
+     - 0.536 mA
+     - 0.679 mA
+     -
+     -
+   * - ``startup``, tt (93 s)
+     - 0.810 mA
+     - 1.305 mA
+     -
+     -
+   * - ``startup``, sf (95 s)
+     - 0.884 mA
+     - 0.993 mA
+     -
+     -
+   * - ``startup``, fs (99 s)
+     - 0.536 mA
+     - 1.002 mA
+     -
+     -
+
+The ``macro`` runs met every row, and the ``startup`` runs read no wrong bit and the rail
+within 4.27% of its operating point at ss. ``power`` at tt read 0.9664 mW (107 s) against
+0.9632 mW. ``hold_snm`` at ss read 394.9 mV at its worst of 30 samples (73 s). The ``sleep``
+bench at ff read 8.87% and, with ``vdd`` at 1.88 V, 6.79% (118 s), against 5.07% and 4.27%:
+113 nA in sleep against 63 nA, since the weak stage doubles the header's width in sleep and
+the rail at ff sits at 1.323 V against 1.267 V.
+
+The ``startup`` bench reads its peaks from the end of the ramp to the edge that accepts
+the first access. Up to the end of the run the window held the first writes, whose access
+current reached 2.46 mA on ``vdda`` at ff (0.87 mA at ss), which is not in-rush.
+
+Attempts, each on a shortened copy of the ``wake`` deck that stops 1 ns after E2, run by
+``signoff sim`` at ss, 0 C, tt, 0 C and ff (peak ``vdda`` at the three, then the recovery
+of the rail and of ``bl`` at ss, 0 C; the copy reads the recovery against each node's
+level just before E2, 0.1 to 0.2 ns later than ``scripts/macro_check.py``):
+
+1. First cut: 1.354, 1.816 and 1.571 mA; 1.73 and 2.64 ns.
+2. A 4 um weak stage with its gate at 0, the strong stage about 1 ns later, and the
+   precharge mirror: 1.424, 1.778 and 1.422 mA. The strong stage met the rail 0.4 V low.
+3. The weak stage's gate on ``pre_b``'s reference: 0.988, 1.455 and 0.939 mA, recovery
+   4.1 ns. At a gate drive just above threshold a 16 um stage with 0.6 V across it carried
+   0.1 mA where the bitlines' 0.6 um pfets carried their share, so the header got a
+   reference of its own.
+4. Its own reference and kick: 1.07, 1.27 and 0.98 mA. Phase one held 0.4 to 0.6 mA at ss,
+   0 C, but the strong stage and the full pull-down of ``pre_b`` at 2.4 ns met 0.25 V of
+   rail and 0.5 V of bitline. A slow ``awake`` (L = 2 um) removed the step but came after
+   3.3 ns.
+5. Sinks whose gates sit at two stacked nfet thresholds, to cut the current's rise from
+   ss to tt: the ratio stayed at 1.6 in the macro, since the sinks run with little voltage
+   across them. Dropped.
+6. The weak stage switched off at ``awake`` left a gap in the rail's current; its gate now
+   goes to 0 instead. With soft gates on both stages: 0.936, 1.009 and 0.78 mA; 3.04 and
+   3.33 ns.
+7. ``pre_b`` ramped down by the sink before ``late`` closes the stack: 0.61, 0.945 and
+   0.78 mA, recovery 3.62 ns; ``awake`` earlier and a 0.5 um sink: 0.843, 0.960 and
+   0.814 mA; 2.92 and 3.22 ns.
+8. The sink and the kick below the stack's first nfet, to keep their drains off ``pre_b``:
+   1.008, 1.131 and 0.825 mA. Dropped.
+9. With the kick's on device on ``pre_b`` and a 2 um switch, ``power`` at tt read 0.9827 mW
+   (106 s); with the off device on ``pre_b`` and a 1 um switch 0.9706 mW, and with a 1.5 um
+   kick 0.9664 mW and 0.853, 0.978 and 0.801 mA, the circuit above. The same copy read
+   0.343 mA at ss, 85 C, 0.806 mA at tt, 0.944 mA at sf and 0.581 mA at fs, against
+   0.776, 1.189, 1.377 and 1.206 mA for the first cut.
+
+Leakage with ``vdd`` below ``vdda``
+   The first version of the header made its ``vdda`` level of the wake from ``sleep``, and its
+   start gate ran on ``vdda`` with ``sleep`` and ``awake`` as inputs. In sleep both had a pfet
+   with its gate at ``vdd``, 0.1 V below its source, and the ``sleep`` bench at ff read
+   10.26% and 14.09% with ``vdd`` at 1.88 V (114 s). The ``vdda`` level now comes from
+   ``sb`` in two stages, each with its input low or at ``vdda`` in sleep, and the start
+   gate, which drives nfets only, runs on ``vdd``: 8.86% and 6.79% (126 s).
+
 Crossings
 ---------
 

@@ -81,7 +81,8 @@ xmsw ref hold pre_b vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 
 xmsink pre_b start vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * kick: for five inverter delays 1.5 um take pre_b from vdda to about the reference level, which
 * the sink alone would take about 1 ns to reach. The device that is off in active cycles sits on
-* pre_b: the other way round pre_b carried the on device's channel, 11 uW more at tt
+* pre_b: the other way round, with a 2 um switch, pre_b carried the on device's channel, 12 uW
+* more at tt
 xk1 sleep_n k1 vdd vss rd_inv
 xk2 k1 k2 vdd vss rd_inv
 xk3 k2 k3 vdd vss rd_inv
