@@ -1079,6 +1079,69 @@ Sequencer flow with the pins registered
    0.031 and 0.323 ns at the slow corner and 0.676 and 0.043 ns at the fast one (56 s
    user time).
 
+Cut released after ``sae`` (F18)
+   ``cut`` was released from ``sae_b``, one gate ahead of ``sae``, so the bitline pass
+   devices reopened while the sense latch's tail still conducted, and the low bitline drained
+   through the latch after the falling edge. ``cut`` is now a NAND4 of ``sae_b``, ``sae_n``,
+   ``sleep_b`` and ``wcut_b``, where ``sae_n`` comes from an inverter on ``sae`` skewed low
+   (0.84 um nfet, 0.42 um pfet). It still rises with ``sae_b`` and falls only once ``sae``
+   is near ground. The NAND4's pull-ups on ``sae_n`` and ``sleep_b`` are 0.42 um, since
+   neither edge is timed, while those on ``sae_b`` and ``wcut_b`` keep 3 um.
+
+   The ``read`` bench now also prints ``restore_mv``, the low bitline's lowest level below
+   ``vdda`` over the whole cycle, which the precharge has to restore. ``signoff sim`` of
+   ``read`` at ff, 85 C, on the circuit without the changes of F19 and F20:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - ``vdda``
+        - ``restore_mv`` before
+        - after
+        - ``read_swing_mv`` (high phase) after
+      * - 1.98 V
+        - 902.8 mV
+        - 797.9 mV
+        - 797.9 mV
+      * - 1.88 V (``vdd`` 1.98 V)
+        - 867.2 mV
+        - 784.7 mV
+        - 784.7 mV
+
+   After the change the bitline falls no further once the high phase ends. Read access at
+   ff, 85 C moved from 0.76737 to 0.76491 ns and the split at ``sae`` from 488.7 to 465.7 mV,
+   because ``sae_b`` now drives a smaller gate. ``power`` at tt read 0.9604 mW against
+   0.9632 mW. A first version with all four pull-ups at 3 um read 0.9716 mW.
+
+Decoder spine estimates (F19)
+   ``wloff`` and ``wlvdd`` run the height of the sixteen wordline drivers and now carry
+   20 fF estimates, like the clock and latch-clock spines. With ``xoff`` unchanged (4 um
+   pull-up) the read wordline ended later: hand runs of the ``read`` deck at ss, 0 C gave
+   a read swing of 486 mV with both estimates, 458 mV with the one on ``wloff`` alone and
+   238 mV with neither, and ``power`` at tt read 0.9860 mW against 0.9604 mW (``signoff
+   sim``). ``xoff``'s pull-up at 6 um gave 336 mV and 0.9758 mW, and at 8 um 272 mV and
+   0.9714 mW (hand runs), so it is 8 um.
+
+Read after a write (F20)
+   The ``read`` bench's first access is now a write of 0000 to word 3, which starts with the
+   checkerboard, and the timed read of FFFF from word 12 follows it, so the precharge has
+   one bitline of every column to restore from the write's full swing. The read of word 3
+   that follows is timed for the falling ``dout``. With F18 and F19, ``signoff sim`` of
+   ``read`` at ss read 1.47741 ns at 0 C (rising ``dout``, after the write) and 1.47513 ns
+   at 85 C, with splits at ``sae`` of 247.0 and 357.6 mV and read swings of 278.4 and
+   485.6 mV.
+
+Drain cancel and wake re-raise in the ``setup`` bench (F17)
+   After its back-to-back writes and reads the ``setup`` bench raises ``sleep_req`` 1 ns
+   before the edge of a read, which must still reach ``dout`` in drain, and drops it 1 ns
+   before the next edge, which must return to active; a write and a read follow. It then
+   raises the request again, lets the macro enter sleep with the clock running, drops the
+   request for one edge (E0), raises it again before E1, which must reopen the header, and
+   drops it once more, after which two reads are accepted at the second wake's E2. Every
+   cycle of the two cases counts as an illegal state if ``ready`` is high with ``sleep`` or
+   ``iso`` high at the sequencer's own outputs (``illegal_states``). With the registered
+   sequencer the bench at ff read no wrong bit and no illegal state (``signoff sim``).
+
 Offset search by interpolation
    The ``sense_offset`` bench found the offset by bisection: a trial at 0, a step out to
    32 and 128 mV until the read flipped, then halving until the bracket was 1 mV wide, seven
@@ -1239,6 +1302,7 @@ Profile of a macro run
 
    About 4.2 s go to each 5 ns cycle with an access, and the microsecond of sleep costs
    less than one cycle, so the run's time is the count of accesses: 65 of them.
+
 Wake in-rush
 ------------
 
@@ -1372,6 +1436,11 @@ within 4.27% of its operating point at ss. ``power`` at tt read 0.9664 mW (107 s
 bench at ff read 8.87% and, with ``vdd`` at 1.88 V, 6.79% (118 s), against 5.07% and 4.27%:
 113 nA in sleep against 63 nA, since the weak stage doubles the header's width in sleep and
 the rail at ff sits at 1.323 V against 1.267 V.
+
+Halving the step limit to 1 ns in the shortened copy of the ``wake`` deck (below) moved the
+peak ``vdda`` current by under 0.0001% at ss, 0 C and tt, 0 C and the rail's and the
+bitlines' last crossings of the 50 mV band not at all, as the limit never binds at
+``trtol=1``.
 
 The ``startup`` bench reads its peaks from the end of the ramp to the edge that accepts
 the first access. Up to the end of the run the window held the first writes, whose access

@@ -5,7 +5,8 @@ The plan was reviewed before design work by working concrete cases through it by
 a second reading of the plan and the specification added five cases (R1 to R5). No
 simulation was run in either review. The first cut was then reviewed against the
 specification with short simulations at single corners, which found F1 to F8, and the
-signed-off macro was reviewed the same way, which found F9 to F16. The table
+signed-off macro was reviewed the same way, which found F9 to F16, and so was the read
+path with the sequencer as cells, which found F17 to F20. The table
 keeps each finding, the fix taken, and the bench or test that now covers it. Bench names refer to
 ``signoff/solsleepram.toml``; the figures of the runs are in the README and in
 :doc:`design_notes`.
@@ -282,3 +283,39 @@ keeps each finding, the fix taken, and the bench or test that now covers it. Ben
      - The sequencer's synthesised ``sky130_fd_sc_hd`` cells are simulated at transistor
        level in every analog bench, and no XSPICE device is left.
      - ``power`` at tt
+   * - F17
+     - ``sleep_req`` and ``rst_n`` reached the sequencer's three flops directly, and from
+       drain and from wake the two successors differed in all three. A request cancelled or
+       raised again inside the flops' setup window left split states (101 and 111 with
+       ``ready`` high beside ``sleep`` or ``iso``, or 000), and the next read and write were
+       lost.
+     - high
+     - Each pin now decides one flop: ``sleep_req`` is registered at the rising edge
+       (``request``), the release of ``rst_n`` is taken at a rising edge (``released``), and
+       the state follows in two Gray-coded flops at the falling edge. ``ready`` is a NOR of
+       ``request`` and a state bit that also gives ``iso``, so it cannot be high beside
+       ``sleep`` or ``iso``, and no output sees two of its inputs change at one edge. The
+       port table states each pin's setup and hold, from ``make pin-timing`` and the
+       sequencer's flow.
+     - ``setup`` bench at ss, 0 and 85 C and at ff: a request cancelled in drain and one
+       raised again in wake at the stated setup (``setup``, ``setup_fast``,
+       ``setup_split``, ``setup_split_fast``); ``sequencer_bench``, ``sequencer_reset``,
+       ``sequencer_flow``
+   * - F18
+     - ``cut`` was released from ``sae_b``, one gate ahead of ``sae``, so the pass devices
+       reopened while the latch's tail conducted and the low bitline drained further after
+       the falling edge.
+     - low
+     - ``cut`` falls only once ``sae`` has fallen (a NAND4 with an inverter of ``sae``).
+     - ``read`` at ff prints ``restore_mv``; ``power`` at tt
+   * - F19
+     - The decoder spines ``wloff`` and ``wlvdd`` carried no wire estimate.
+     - low
+     - 20 fF estimates on each, and a stronger ``wloff`` pull-up, without which the read
+       swing at ss doubled.
+     - ``read_access``, ``sense_margin``, ``power``
+   * - F20
+     - ``read_access`` was timed on reads that follow reads only.
+     - low
+     - The ``read`` bench's first access is a write, and its rising read follows it.
+     - ``read_access`` and ``read_access_fast`` at ss, 0 and 85 C

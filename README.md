@@ -146,10 +146,20 @@ separate run of commit 93077c1, whose circuit is the CI run's.
 | `vdd` | supply | periphery supply, 1.62 V to 1.98 V, within 0.1 V of `vdda` either way |
 | `vss` | supply | ground |
 
-| input timing, all inputs but `clk` | value |
-|---|---|
-| setup before the rising edge | 1 ns: the `setup` bench launches every input 1 ns before its edge (rows `setup` at ss, 0 and 85 C, and `setup_fast` at ff; no shorter setup was searched) |
-| hold after the rising edge | 0 ns: an input may change at the clock's 50% point; a release of `rst_n` meant for the next edge comes at least 0.4 ns after this one |
+| input | setup before the rising edge | hold after it |
+|---|---|---|
+| `en`, `we`, `addr[3:0]`, `din[15:0]` | 1 ns | 0 ns: an input may change at the clock's 50% point |
+| `sleep_req` | 1 ns | 0 ns |
+| `rst_n` release | 1 ns: a release that early is taken at that edge | 0.4 ns: a release meant for the next edge comes at least this long after the edge before it |
+
+`rst_n` asserts the reset at once, with or without the clock. The `setup` bench launches
+every input 1 ns before the edge that takes it, `sleep_req` included (rows `setup` and
+`setup_split`), and the `hold` bench launches `en`, `we`, `addr` and `din` at the clock's
+50% point (row `hold`). For `sleep_req` and the `rst_n` release the figures are the ones
+that the sequencer's routed flow is constrained and closes with. `make pin-timing`, run on
+the sequencer's cells at transistor level outside CI, found at most 82 ps of setup and no
+hold for `sleep_req`, and a release of `rst_n` still taken at an edge when it came up to
+0.30 ns after it (ss, 0 C, the worst of ss at 0 and 85 C and ff at 85 C).
 
 All inputs but `clk`, `sleep_req` and `rst_n` pass transparent-low latches that close at
 the rising edge and open again only after every wordline and write driver is off. Each latch delays its input, so
