@@ -356,9 +356,10 @@ def macro_bench():
     host.clock(5.0, int((sleep_edge - 5.0) / PERIOD) + 1)
     # exactly two rising edges with sleep_req high, then the clock stops low
     expect["sleep_entry"] = {"request_ns": request_edge - PERIOD + host.launch_ns, "clock_stop_ns": sleep_edge + PERIOD / 2}
-    # the header opens at the falling edge after sleep_edge
+    # the header opens at the falling edge after sleep_edge, and sleep is up within about
+    # 1 ns of it; a pull that closes earlier fights the precharge and inflates the residual
     opened = sleep_edge + PERIOD / 2
-    pull_on, pull_off, release = opened + 0.5, opened + 4.5, 0.1
+    pull_on, pull_off, release = opened + 1.5, opened + 5.5, 0.1
     sleep_end = pull_off + 1000.0
     drift_from, drift_to = pull_off + release + 50.0, pull_off + release + 950.0
 

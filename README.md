@@ -4,8 +4,12 @@ solsleepram is a 16-word by 16-bit 6T SRAM hard macro on SKY130 with a retention
 mode. It reads and writes at 200 MHz at 1.62 V. In sleep a pfet header opens the array
 rail `vvdd`, and a diode-connected pfet clamp from the array supply `vdda` holds it about
 0.6 V to 0.7 V lower, which keeps the data while the array leaks a fraction of its hold
-current. A synchronous sequencer owns the mode changes. A read that the host holds through
-sleep returns its data 16 ns after the wake request at typical.
+current. On wake the header closes in two stages and the precharge first recharges the
+bitlines at a mirrored current, so the `vdda` pin's peak stays below 1 mA at every corner.
+A synchronous sequencer owns the mode changes: it registers `sleep_req` and the release of
+`rst_n` at the rising edge, one flop each, and moves its state at the falling edge, so a
+pin that changes near an edge cannot split it. A read that the host holds through sleep
+returns its data 16 ns after the wake request at typical.
 
 The core is one drawn column (16 bitcells, precharge-equalizer, write driver, sense
 amplifier and output latch), tiled 16 times. The column's layout is extracted for
@@ -26,7 +30,7 @@ from block runs at each corner and gives the supply tables of the datasheet,
  din[15:0] ─► input latches ─────────────────────────► write driver      precharge-equalizer,
  sleep_req rst_n ─► sleep sequencer ─► sleep, iso, ready                  sense amp, output latch
                       │                                                     │        ▲
-          vdda ─► header driver ─► header switch + clamp ─► vvdd ───────────┘     iso ─► dout[15:0]
+          vdda ─► header driver ─► two-stage header + clamp ─► vvdd ────────┘     iso ─► dout[15:0]
 ```
 
 ## Results
