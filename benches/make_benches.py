@@ -302,9 +302,9 @@ def write_bench(name, text):
     (OUT / f"{name}.sp").write_text(text)
 
 
-def wake_and_read(host, restart, held_word, expect):
+def wake_and_read(host, restart, held_word, expect, words=range(1, WORDS)):
     """The clock restarts at restart and the wake request falls 0.2 ns after its first edge; the
-    held read is accepted at E2 and every other word is read after it. The edge after the last read."""
+    held read is accepted at E2 and the given words are read after it. The edge after the last read."""
     host.clock(restart, 2)
     request_fall = restart + PERIOD + 0.2
     host.set("sleep_req", request_fall, 0)
@@ -312,7 +312,7 @@ def wake_and_read(host, restart, held_word, expect):
     expect["wake"] = {"request_ns": request_fall, "edge_ns": accept, "word": CHECKER[held_word]}
     expect["retention"].append((accept, CHECKER[held_word]))
     edge = accept + PERIOD
-    for word in range(1, WORDS):
+    for word in words:
         host.access(edge, False, word)
         expect["retention"].append((edge, CHECKER[word]))
         edge += PERIOD
@@ -428,7 +428,7 @@ wrdata sleep_waves.txt clk sleep_req ready v(xmac.sleep) v(xmac.vvdd) v(vdda) v(
 
 
 def wake_bench():
-    """From the sleep operating point: the clock restarts, sleep_req falls 0.2 ns after an edge, every word is read."""
+    """From the sleep operating point: the clock restarts, sleep_req falls 0.2 ns after an edge, three words are read."""
     host = Host()
     expect = {"start": "operating point", "function": [], "retention": [], "wake": None, "sleep_entry": None}
 
@@ -442,13 +442,15 @@ def wake_bench():
     # the clock restarts two cycles before the wake request
     restart = 10.0
     wake_edge = restart + 2 * PERIOD
-    edge = wake_and_read(host, restart, held_word, expect)
+    # the macro bench reads every word back after its wake; here two more reads follow the held
+    # one, of an odd word and of an even word near the far row
+    edge = wake_and_read(host, restart, held_word, expect, words=(1, 14))
     request_fall, accept = expect["wake"]["request_ns"], expect["wake"]["edge_ns"]
     host.launch(edge - PERIOD, en=0)
     last = host.clock(restart + 2 * PERIOD, int((edge - restart) / PERIOD) - 1)
     stop = last + PERIOD
 
-    text = f"""solsleepram wake: from the settled sleep operating point, wake request 0.2 ns after an edge, every word read
+    text = f"""solsleepram wake: from the settled sleep operating point, wake request 0.2 ns after an edge, three words read
 {HEADER}
 
 {common()}
@@ -567,15 +569,13 @@ def setup_bench():
     host.access(edge, False, words[0][0])
     reads.append((edge, words[0][1]))
     host.set("sleep_req", edge + PERIOD - REQUEST_SETUP, 0)
+
+    # request raised again in wake: seen at the edge of the first access after the cancel, then
+    # sleep with the clock running, the wake edge E0, the request again before E1, which must
+    # return to sleep, and a second wake whose E2 accepts the reads of the word written and
+    # of an earlier one
     edge += 2 * PERIOD
     host.access(edge, True, 6, 0x5AA5)
-    edge += PERIOD
-    host.access(edge, False, 6)
-    reads.append((edge, 0x5AA5))
-
-    # request raised again in wake: drain, sleep with the clock running, the wake edge E0, then
-    # the request again before E1, which must return to sleep; a second wake reads back at E2
-    edge += PERIOD
     host.set("sleep_req", edge - REQUEST_SETUP, 1)
     host.set("sleep_req", edge + 2 * PERIOD - REQUEST_SETUP, 0)
     host.set("sleep_req", edge + 3 * PERIOD - REQUEST_SETUP, 1)
