@@ -1142,6 +1142,17 @@ Drain cancel and wake re-raise in the ``setup`` bench (F17)
    ``iso`` high at the sequencer's own outputs (``illegal_states``). With the registered
    sequencer the bench at ff read no wrong bit and no illegal state (``signoff sim``).
 
+Settling pull with the header opening at the falling edge
+   The first ``.ci/run`` of the registered sequencer with the staged header (commit 1aa5471,
+   8 cores) missed ``settled_bitlines`` at tt with 5.24%, where the same row had read
+   3.53% on the registered sequencer alone and 2.14% before it. The ``macro`` bench closed
+   its settling pull 0.5 ns after the falling edge that opens the header, but ``sleep``
+   rises about 0.8 ns after that edge at tt (0.9 ns at sf), so for a few hundred
+   picoseconds the pull held the bitlines at their sleep level against the precharge,
+   which lclk had just turned on. The charge it moved made the bitlines' capacitance read
+   71.5 fF against 10.7 fF. The pull now closes 1.5 ns after the falling edge, and
+   ``signoff sim`` of ``macro`` read 0.80% at tt and 4.71% at sf (4.80% in that run).
+
 Offset search by interpolation
    The ``sense_offset`` bench found the offset by bisection: a trial at 0, a step out to
    32 and 128 mV until the read flipped, then halving until the bracket was 1 mV wide, seven
@@ -1302,6 +1313,33 @@ Profile of a macro run
 
    About 4.2 s go to each 5 ns cycle with an access, and the microsecond of sleep costs
    less than one cycle, so the run's time is the count of accesses: 65 of them.
+
+CI time held to two cores
+   The budget is now 100 CPU-minutes with ``.ci/run`` held to two cores (``taskset -c
+   0,1``) and 30 minutes of wall time on 8 cores, on this machine an AMD EPYC (``lscpu``:
+   family 25, model 1). Attempts of this release, with every row, corner and sample kept:
+
+   1. The interpolating offset search in ``sense_offset`` (above): 9% of that bench.
+   2. The start-up wait at a 5 us step limit with break points through the ramp (above):
+      about 7.5% of a ``startup`` run's iterations.
+   3. A 40 ps step limit, in place of 20 ps, in ``sense_offset``'s write and read run: the
+      30 samples at ss, 0 C read a ``sense_margin_spread`` of 54.0 mV against 61.2 mV
+      (``signoff sim`` against the run of commit 1aa5471), so it was dropped.
+   4. The ``wake`` bench reads two words after the held read instead of fifteen, since the
+      ``macro`` bench reads every word back after its wake and no row reads the others,
+      and the ``setup`` bench raises its second request at the access after the cancel,
+      three cycles fewer. ``signoff sim`` of both gave the same figures (``wake`` at ss,
+      0 C: 16.27 ns, 3.284 ns, 0.8346 mA; ``setup`` at ff: no wrong bit, no illegal state).
+
+   With attempts 1 and 2 and the new cases of the ``setup`` bench, a ``.ci/run`` of commit
+   1aa5471 on 8 cores took 20 minutes 57 seconds and 121.6 CPU-minutes (it failed
+   ``settled_bitlines``, above), and one of commit ba0147a held to two cores took 55 minutes
+   57 seconds and 107.5 CPU-minutes (6283 s user, 170 s system), both configurations in
+   ``SIGNOFF PASS``; simulations on the other six cores shared the machine for its last
+   minutes. Attempt 4 came after that run, and no whole ``.ci/run`` of it is recorded
+   here. The ``macro`` bench's five runs and ``sense_offset``'s 120 samples
+   are half of the total, and each whole-macro run spends about 30 s reading its netlist
+   and finding its operating point, so the budget stays open in ``signoff/pending``.
 
 Wake in-rush
 ------------

@@ -35,11 +35,11 @@ from block runs at each corner and gives the supply tables of the datasheet,
 
 ## Results
 
-All figures come from one run of `.ci/run` on a clean clone of commit da4b0b3, which ran
-every bench at the corners of the specification and ended in `SIGNOFF PASS` for both
-configurations. The macro benches (`read`, `macro`, `wake`, `power`, `hold`, `setup`,
-`sleep`, `startup`) run the whole macro as transistors with the extracted column and the
-sequencer's standard cells; the one-cell benches run the bitcell's schematic, and
+All figures come from one run of `.ci/run` on a clean clone of commit ba0147a, held to two
+cores, which ran every bench at the corners of the specification and ended in `SIGNOFF
+PASS` for both configurations. The macro benches (`read`, `macro`, `wake`, `power`, `hold`,
+`setup`, `sleep`, `startup`) run the whole macro as transistors with the extracted column
+and the sequencer's standard cells; the one-cell benches run the bitcell's schematic, and
 `sense_offset` runs one extracted column with the decoder's schematic. The datasheet,
 `doc/datasheet.rst`, gives every row at every corner.
 
@@ -48,36 +48,43 @@ sequencer's standard cells; the one-cell benches run the bitcell's schematic, an
 | function_tt (wrong bits read back) | 0 | 0 | tt | extracted column |
 | function, every corner | 0 | 0 | all five | extracted column |
 | retention, 1 us of sleep from the settled rail | 0 | 0 | all five | extracted column |
-| wake, request to first correct read | at most 20 ns | 16.26 ns | ss, 0 C | extracted column |
-| read_access, clock to `dout` | at most 3.5 ns (stretch 2.5) | 1.451 ns | ss, 85 C | extracted column |
+| wake, request to first correct read | at most 20 ns | 16.27 ns | ss, 0 and 85 C | extracted column |
+| read_access, clock to `dout` | at most 3.5 ns (stretch 2.5) | 1.474 ns | ss, 85 C | extracted column |
 | read_snm, 30 mismatch samples at each corner | at least 90 mV | 305.6 mV | sf, sample 18 | schematic bitcell |
-| hold_snm at the settled rail, 30 mismatch samples | at least 80 mV | 392.0 mV | ss, sample 5 | schematic bitcell |
-| sleep_ratio, `vdda` in sleep over ungated hold | at most 40% (stretch 25%) | 5.07% | ff, 85 C | extracted column |
-| power, 200 MHz alternating reads and writes | at most 1 mW | 0.963 mW | tt | extracted column, sequencer as cells |
-| startup_rail, rail after the supply ramp | at most 5% | 4.00% | ss | extracted column |
+| hold_snm at the settled rail, 30 mismatch samples | at least 80 mV | 394.9 mV | ss, sample 11 | schematic bitcell |
+| sleep_ratio, `vdda` in sleep over ungated hold | at most 40% (stretch 25%) | 8.87% | ff, 85 C | extracted column |
+| power, 200 MHz alternating reads and writes | at most 1 mW | 0.981 mW | tt | extracted column, sequencer as cells |
+| startup_rail, rail after the supply ramp | at most 5% | 4.21% | ss | extracted column |
 | startup, wrong bits after the ramp | 0 | 0 | all five | extracted column |
-| model_agreement, model read access against the transistors | at most 10% | 0.44% | ff | model on block runs, extracted macro |
-| sequencer_bench, failed checks | 0 | 0 of 26496 | | model with the RTL, Verilator |
-| sequencer_reset, unknown outputs after reset | 0 | 0 of 43 samples | | RTL, Icarus Verilog |
+| model_agreement, model read access against the transistors | at most 10% | 1.57% | sf | model on block runs, extracted macro |
+| sequencer_bench, failed checks | 0 | 0 of 32906 | | model with the RTL, Verilator |
+| sequencer_reset, unknown outputs after reset | 0 | 0 of 127 samples | | RTL, Icarus Verilog |
 | sequencer_routed, violations | 0 | 0 | | routed sky130hd netlist |
 | sequencer_period and sequencer_derate | at most 5 ns, at least 5% | 5 ns, 5% | | routed sky130hd netlist |
-| sequencer setup and hold slack | at least 0 ns | 1.086 and 0.525 ns slow, 2.223 and 0.136 ns fast | | routed sky130hd netlist |
+| sequencer setup and hold slack | at least 0 ns | 0.031 and 0.323 ns slow, 0.676 and 0.043 ns fast | | routed sky130hd netlist |
 
-The project adds rows of its own for cases that the reviews raised:
+The project adds rows of its own for cases that the reviews raised and for the wake's
+in-rush:
 
 | row | limit | figure | worst corner | netlist |
 |---|---|---|---|---|
+| inrush, peak `vdda` current from the wake request to the first access | at most 1.0 mA | 0.826 mA | tt | extracted column |
+| wake_inrush, the same on the `wake` bench | at most 1.0 mA | 0.835 mA | ss, 0 C | extracted column |
+| startup_inrush, the same from the end of the supply ramp | at most 1.0 mA | 0.860 mA | tt | extracted column |
+| inrush_vdd and wake_inrush_vdd, peak `vdd` current on a wake | at most 4 mA | 1.41 mA | ff | extracted column |
 | sleep_entry_edges, clock edges needed to reach sleep | exactly 2 | 2 | all five | extracted column |
-| settled_start, rail residual at the start of sleep | at most 5% | 0.92% | sf | extracted column |
-| settled_bitlines, bitline residual at the start of sleep | at most 5% | 2.42% | sf | extracted column |
-| wake_recovery, rail and bitlines back after the edge that closes the header | at most 3.3 ns | 2.50 ns | ss, 0 C | extracted column |
-| read_access_fast, stretch: read access with `dout` driven from the set and reset path | at most 1.5 ns | 1.451 ns | ss, 85 C | extracted column |
-| sleep_ratio_low_vdd, sleep ratio with `vdd` 0.1 V below `vdda` | at most 40% | 4.27% | ff, 85 C, `vdd` 1.88 V | extracted column |
+| settled_start, rail residual at the start of sleep | at most 5% | 0.57% | sf | extracted column |
+| settled_bitlines, bitline residual at the start of sleep | at most 5% | 4.71% | sf | extracted column |
+| wake_recovery, rail and bitlines back after the edge that closes the header | at most 3.3 ns | 3.284 ns | ss, 0 C | extracted column |
+| read_access_fast, stretch: read access with `dout` driven from the set and reset path | at most 1.5 ns | 1.474 ns | ss, 85 C | extracted column |
+| sleep_ratio_low_vdd, sleep ratio with `vdd` 0.1 V below `vdda` | at most 40% | 6.79% | ff, 85 C, `vdd` 1.88 V | extracted column |
 | hold, wrong bits with every input changing at the clock's 50% point | 0 | 0 | ss and ff | extracted column |
 | setup and setup_fast, wrong bits with every input launched 1 ns before its edge | 0 | 0 | ss at 0 and 85 C, ff | extracted column |
+| setup_split and setup_split_fast, cycles with `ready` beside `sleep` or `iso`, a request cancelled in drain and one raised again in wake | 0 | 0 | ss at 0 and 85 C, ff | extracted column |
+| sequencer_release, outputs off their state after a release of `rst_n` at six points of the cycle | 0 | 0 | | RTL, Icarus Verilog |
 | sense_read, wrong reads of one column, 30 mismatch samples | 0 | 0 | ss and sf, 0 and 85 C | extracted column, schematic decoder |
-| sense_margin, split at `sae` less the amplifier's offset, 30 samples | at least 50 mV | 93.5 mV | ss, 0 C, sample 14 | extracted column, schematic decoder |
-| sense_margin_spread, mean less three standard deviations of that margin | at least 50 mV | 92.4 mV | ss, 0 C | extracted column, schematic decoder |
+| sense_margin, split at `sae` less the amplifier's offset, 30 samples | at least 50 mV | 135.0 mV | ss, 0 C, sample 6 | extracted column, schematic decoder |
+| sense_margin_spread, mean less three standard deviations of that margin | at least 50 mV | 61.2 mV | ss, 0 C | extracted column, schematic decoder |
 | write_trip, `bl` level that flips a selected cell, 30 samples | at least 300 mV | 548.6 mV | sf, 85 C, sample 1 | schematic bitcell |
 | write_errors, cell not written with `bl` at ground | 0 | 0 | sf, 0 and 85 C | schematic bitcell |
 
@@ -89,49 +96,52 @@ which it takes below zero).
 
 `signoff/column.toml` ends in `SIGNOFF PASS` in the same run: DRC clean in Magic and the
 KLayout deck, LVS matched, capacitance extracted, and the `sense_offset` bench on the
-extracted column without mismatch reads no wrong read and a margin of at least 227.2 mV
+extracted column without mismatch reads no wrong read and a margin of at least 252.0 mV
 (ss) at tt, ss and ff.
 
-`SIGNOFF PASS` covers the rows of the configurations. Two items of the project's own stay
-open in `signoff/pending`, which CI prints:
+`SIGNOFF PASS` covers the rows of the configurations. Three items of the project's own
+stay open in `signoff/pending`, which CI prints:
 
 | item | figure |
 |---|---|
-| CI time | 117.6 CPU-minutes on 8 cores against a budget of 100, 90.3 on two cores for commit 51b527d (below) |
-| sleep ratio at the cold slow crossing corner | 41.8% at ss, 1.62 V, 0 C with low wire RC (`make crossings`); the ratio is specified at ff, 85 C, where it reads 5.07% |
+| CI time | 107.5 CPU-minutes held to two cores against a budget of 100 (below) |
+| a wake's in-rush at the cold fast crossing corner | 1.218 mA on `vdda` at ff, 1.98 V, 0 C (`signoff sim` of the `wake` bench), against the 1 mA that the in-rush rows hold at the five corners |
+| sleep ratio at the cold slow crossing corner | no ratio at ss, 1.62 V, 0 C with low wire RC, because the `vdd` pin reads -1.66 nA in ungated hold; the `vdda` currents give 27.4% (`signoff sim` of the crossing corner's `sleep` bench) |
 
 Other figures of the same run, printed by the benches:
 
 | figure | value | corner |
 |---|---|---|
-| sleep rail `vvdd` | 1.267 V at 1.98 V, 1.020 V at 1.62 V | ff, ss |
-| `vdda` current, sleep and ungated hold | 63 nA and 1241 nA | ff, 85 C |
-| whole macro (`vdd` plus `vdda`), sleep and ungated hold | 7.14 uA and 8.70 uA | ff, 85 C |
-| sense paths' share of the `vdd` current in sleep (16 columns) | 21.2% | ff, 85 C |
+| sleep rail `vvdd` | 1.323 V at 1.98 V, 1.020 V at 1.62 V | ff, ss |
+| `vdda` current, sleep and ungated hold | 113 nA and 1274 nA | ff, 85 C |
+| whole macro (`vdd` plus `vdda`), sleep and ungated hold | 7.57 uA and 9.09 uA | ff, 85 C |
+| sense paths' share of the `vdd` current in sleep (16 columns) | 20.1% | ff, 85 C |
 | floating bitlines in sleep (column 0) | 1.975 V | ff, 85 C |
-| power split, `vdd` and `vdda` | 0.653 mW and 0.310 mW | tt |
-| peak `vdda` current on wake, largest of the macro runs | 1.52 mA | ff, 85 C |
-| peak current on wake at ss (`wake` bench), `vdda` and `vdd` | 1.35 mA and 0.51 mA at 0 C, 0.78 mA and 0.55 mA at 85 C | ss |
-| read access, rising and falling `dout` | 1.440 ns and 1.428 ns at 0 C, 1.425 ns and 1.451 ns at 85 C | ss |
-| split at `sae` and read swing of the low bitline | 218 mV and 279 mV at ss, 0 C; 383 mV and 576 mV at tt (`make`) | ss, tt |
-| read access at tt (`make`) | 0.982 ns | tt |
-| model read access and active power | 1.439 ns and 0.692 mW at ss; 0.980 ns and 0.891 mW at tt | ss, tt |
+| power split, `vdd` and `vdda` | 0.667 mW and 0.313 mW | tt |
+| peak `vdda` and `vdd` current on wake, `macro` bench | 0.826 and 0.990 mA (tt), 0.796 and 1.410 mA (ff), 0.793 and 0.553 mA (ss), 0.786 and 0.680 mA (sf), 0.570 and 0.897 mA (fs) | each corner |
+| peak `vdda` and `vdd` current on wake, `wake` bench | 0.835 and 0.546 mA at 0 C, 0.347 and 0.629 mA at 85 C | ss |
+| read access, rising and falling `dout` (the rising read follows a write) | 1.471 ns and 1.445 ns at 0 C, 1.474 ns and 1.474 ns at 85 C | ss |
+| split at `sae`, read swing and restore swing of the low bitline | 244 mV, 277 mV and 285 mV at 0 C; 357 mV, 483 mV and 490 mV at 85 C | ss |
+| read access, split at `sae` and read swing at tt (`make`) | 1.007 ns, 415 mV and 556 mV | tt |
+| model read access and active power | 1.456 ns and 0.701 mW at ss; 0.993 ns and 0.900 mW at tt | ss, tt |
 
-The run took 19 minutes 51 seconds of wall time on 8 cores and 117.6 CPU-minutes (6837 s
-user and 222 s system), against a budget of 100, so the budget is missed and listed in
-`signoff/pending`. Earlier runs on 8 cores took 106.4 CPU-minutes (commit 24a1bf3),
-112.0 CPU-minutes and 18 minutes 44 seconds (commit 51b527d, whose figures differ from
-these only in `power`, 0.957 mW, before the `hold`, `setup` and `power` benches stored a
-pattern through their operating point) and 104.2 CPU-minutes and 17 minutes 18 seconds
-(commit ef0b5bd, the same benches as 51b527d). On this
-machine eight simulations at once each take about 35% more CPU time than one alone, so the
-figure falls with fewer cores: the `.ci/run` of commit 51b527d held to two cores (`taskset`,
-so `make` runs two jobs) took 90.3 CPU-minutes (5272 s user and 148 s system) and 46
-minutes 42 seconds, and ended in `SIGNOFF PASS` for both configurations. A `macro` run took 7.3 to 7.5 CPU-minutes in a profile at
-three simulations at a time; the bench runs five times, once a corner, and takes about a
-third of the total, and the 120 mismatch samples of `sense_offset` about a fifth. The design notes give the
-profile and what was tried. `make characterise` made the datasheet's supply tables in a
-separate run of commit 93077c1, whose circuit is the CI run's.
+The run took 55 minutes 57 seconds of wall time and 107.5 CPU-minutes (6283 s user and
+170 s system) held to two cores (`taskset -c 0,1`, so `make` runs two jobs) of an AMD EPYC
+(`lscpu`: family 25, model 1, 8 cores), against a budget of 100, so the budget is missed and
+listed in `signoff/pending`. Its last few minutes shared the machine with simulations on the
+other six cores. The time of each bench's runs in it, one thread each: `macro` 1940 s for
+five runs, `sense_offset` 1239 s for 120 samples, `model` 743 s, `wake` 436 s, `startup`
+412 s, `setup` 409 s, `read` 170 s, `hold` 153 s, `sleep` 135 s, `power` 118 s, `read_snm`
+108 s, `sequencer_flow` 101 s, `hold_snm` 79 s, `write_margin` 28 s, `sequencer_bench`
+27 s. A `.ci/run` of commit 1aa5471 on all 8 cores, whose benches differ only in the
+`macro` bench's settling pull (it failed `settled_bitlines` at tt, see the design notes),
+took 20 minutes 57 seconds, within the 30 minutes allowed, and 121.6 CPU-minutes, since
+eight simulations at once each take more CPU time than one alone. Commit d0ec3b4 reads
+two words after the `wake` bench's held read instead of fifteen and takes three cycles from
+the `setup` bench, with the same figures in `signoff sim` runs of both; no whole
+`.ci/run` of it is recorded here. The design notes
+(CI time) give what was tried. `make characterise` made the datasheet's supply tables in a
+separate run of commit 93077c1, before the staged header and the registered sequencer.
 
 ## Ports
 
@@ -179,8 +189,8 @@ drain state and drops `ready` at once; a read accepted at that edge still reache
 The second opens the header and raises `iso` at its falling edge, after which the clock
 may stop low. A request dropped before the second edge raises `ready` at that edge. To
 wake, the clock must run again: the edge that sees `sleep_req` low (E0) closes the header
-at once, `ready` rises and `iso` falls at the falling edge after the next one (E1), and
-the access at the edge after that (E2) is accepted. `sleep_req` high again at E1 reopens
+at once, `ready` rises and `iso` falls at the falling edge of the next one (E1), and the
+access at the edge after that (E2) is accepted. `sleep_req` high again at E1 reopens
 the header at E1's falling edge. Reset puts the sequencer in sleep at once, with the clock
 stopped too; after `rst_n` rises, the first rising edge takes the release and stays in
 sleep, so the edge after it is the first that can wake.
@@ -190,10 +200,13 @@ by one flop at the rising edge (`request` and `released`), and the state that fo
 moves at the falling edge, so a pin change inside the flop's setup window only moves the
 decision by a cycle and leaves no split state: every falling-edge move changes one bit of
 the Gray-coded state, and each output is one gate of flops that never change at the same
-edge. `make pin-timing` bisects their setup and hold on the sequencer's cells at transistor
-level with the macro's drive and loads. In one run at ss (0 and 85 C), ff and tt,
-`sleep_req` needed at most 82 ps of setup (ss, 0 C) and no hold, and a release of `rst_n`
-up to 0.30 ns after an edge was still taken at that edge (the design notes give the table).
+edge. `ready` is low whenever the state bit that drives `iso` is high, so it is never high
+beside `sleep` or `iso`.
+
+On wake the header closes in two stages. From E0 its first stage and the precharge each
+carry a current mirrored from a reference, and about 1.5 ns later at ss, 0 C a delayed
+copy of the wake turns both fully on, so the rail and the bitlines recover within 3.3 ns
+of E0 at ss while the `vdda` pin's peak stays below 1 mA.
 
 | state | header | precharge, sense pass | `iso` | `ready` |
 |---|---|---|---|---|
@@ -246,8 +259,9 @@ The figures are those of the CI run above; the CPU times are from `signoff sim` 
 
 | row | limit | figure | simulated | CPU time |
 |---|---|---|---|---|
-| sequencer_bench, failed checks | 0 | 0 of 26496 | model with the RTL, Verilator | 26 s, almost all of it the C++ build |
-| sequencer_reset, unknown outputs | 0 | 0 of 43 samples | RTL, Icarus Verilog | under 1 s |
+| sequencer_bench, failed checks | 0 | 0 of 32906 | model with the RTL, Verilator | 31 s, almost all of it the C++ build |
+| sequencer_reset, unknown outputs | 0 | 0 of 127 samples | RTL, Icarus Verilog | under 1 s |
+| sequencer_release, outputs off their state after the release | 0 | 0 | RTL, Icarus Verilog | the same run |
 
 The planted fault `tests/faults/drain_skipped.patch` takes the active state straight to
 sleep, and the bench on a patched copy reported 274 failed checks in a run of
