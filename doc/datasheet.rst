@@ -7,7 +7,7 @@ In sleep a pfet header opens the array rail ``vvdd`` and a diode-connected pfet 
 the array supply ``vdda`` holds it 0.6 V to 0.7 V lower, which keeps the data while the
 array draws about 9% of its hold current at ff, 85 C. On wake the header closes in two
 stages and the bitlines recharge at a mirrored current, which holds the ``vdda`` pin's peak
-below 1 mA at every corner. A synchronous sequencer owns the mode changes, and a read
+below 1 mA at the specification's corners. A synchronous sequencer owns the mode changes, and a read
 issued before sleep is accepted two cycles after the wake request.
 
 Every figure below names its origin: the extracted column (the drawn column's layout,

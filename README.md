@@ -5,7 +5,7 @@ mode. It reads and writes at 200 MHz at 1.62 V. In sleep a pfet header opens the
 rail `vvdd`, and a diode-connected pfet clamp from the array supply `vdda` holds it about
 0.6 V to 0.7 V lower, which keeps the data while the array leaks a fraction of its hold
 current. On wake the header closes in two stages and the precharge first recharges the
-bitlines at a mirrored current, so the `vdda` pin's peak stays below 1 mA at every corner.
+bitlines at a mirrored current, so the `vdda` pin's peak stays below 1 mA at the specification's corners.
 A synchronous sequencer owns the mode changes: it registers `sleep_req` and the release of
 `rst_n` at the rising edge, one flop each, and moves its state at the falling edge, so a
 pin that changes near an edge cannot split it. A read that the host holds through sleep
