@@ -133,7 +133,7 @@ other six cores. The time of each bench's runs in it, one thread each: `macro` 1
 five runs, `sense_offset` 1239 s for 120 samples, `model` 743 s, `wake` 436 s, `startup`
 412 s, `setup` 409 s, `read` 170 s, `hold` 153 s, `sleep` 135 s, `power` 118 s, `read_snm`
 108 s, `sequencer_flow` 101 s, `hold_snm` 79 s, `write_margin` 28 s, `sequencer_bench`
-27 s. A `.ci/run` of commit 1aa5471 on all 8 cores, whose benches differ only in the
+27 s. A `.ci/run` of commit 1aa5471 on all 8 cores of the same AMD EPYC, whose benches differ only in the
 `macro` bench's settling pull (it failed `settled_bitlines` at tt, see the design notes),
 took 20 minutes 57 seconds, within the 30 minutes allowed, and 121.6 CPU-minutes, since
 eight simulations at once each take more CPU time than one alone. Commit d0ec3b4 reads
