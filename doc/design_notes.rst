@@ -1336,8 +1336,10 @@ CI time held to two cores
    ``settled_bitlines``, above), and one of commit ba0147a held to two cores took 55 minutes
    57 seconds and 107.5 CPU-minutes (6283 s user, 170 s system), both configurations in
    ``SIGNOFF PASS``; simulations on the other six cores shared the machine for its last
-   minutes. Attempt 4 came after that run, and no whole ``.ci/run`` of it is recorded
-   here. The ``macro`` bench's five runs and ``sense_offset``'s 120 samples
+   minutes. With attempt 4, commit d0ec3b4 held to two cores took 57 minutes 0 seconds
+   and 110.0 CPU-minutes (6432 s user, 169 s system), again with both configurations in
+   ``SIGNOFF PASS``: its ``wake`` bench took 218 s against 436 s, but its five ``macro``
+   runs 2240 s against 1940 s, so the spread between runs exceeds what the trims saved. The ``macro`` bench's five runs and ``sense_offset``'s 120 samples
    are half of the total, and each whole-macro run spends about 30 s reading its netlist
    and finding its operating point, so the budget stays open in ``signoff/pending``.
 

@@ -138,8 +138,11 @@ five runs, `sense_offset` 1239 s for 120 samples, `model` 743 s, `wake` 436 s, `
 took 20 minutes 57 seconds, within the 30 minutes allowed, and 121.6 CPU-minutes, since
 eight simulations at once each take more CPU time than one alone. Commit d0ec3b4 reads
 two words after the `wake` bench's held read instead of fifteen and takes three cycles from
-the `setup` bench, with the same figures in `signoff sim` runs of both; no whole
-`.ci/run` of it is recorded here. The design notes
+the `setup` bench, with the same figures in `signoff sim` runs of both. Its `.ci/run` held
+to two cores ended in `SIGNOFF PASS` for both configurations and took 110.0 CPU-minutes
+(6432 s user and 169 s system) and 57 minutes 0 seconds: the `wake` bench took 218 s
+against 436 s, but the five `macro` runs took 2240 s against 1940 s, so the spread from
+run to run on this machine is larger than what the trims saved. The design notes
 (CI time) give what was tried. `make characterise` made the datasheet's supply tables in a
 separate run of commit 93077c1, before the staged header and the registered sequencer.
 
