@@ -593,7 +593,9 @@ def setup_bench():
     checks = ["let illegal = (v(xmac.seq_ready) gt half) * ((v(xmac.seq_sleep) gt half) + (v(xmac.seq_iso) gt half) gt 0)",
               "let illegal_states = 0"]
     for k, at in enumerate(range(int(cases), int(stop), int(PERIOD))):
-        checks += [f"meas tran illegal_{k} max illegal from={at:.3f}n to={at + PERIOD:.3f}n",
+        # a failed meas keeps the value set before it, so a cycle that was not measured counts
+        checks += [f"let illegal_{k} = 1",
+                   f"meas tran illegal_{k} max illegal from={at:.3f}n to={at + PERIOD:.3f}n",
                    f"let illegal_states = illegal_states + (illegal_{k} gt 0.5)"]
     figures = "\n".join(["let half = 0.5 * supply", *checks, f"let setup_ns = {SETUP:g}", f"let request_setup_ns = {REQUEST_SETUP:g}",
                           echo(["setup_ns", "request_setup_ns", "illegal_states"])]) + "\n"
