@@ -292,6 +292,10 @@ option noopiter"""
 # read 3.9% slow, and halving the step limit did not show it, since the limit never bound
 TIMING = "option trtol=1"
 
+# the power windows move by 0.8% between ngspice's default trtol of 7 and 1, and at trtol 1
+# halving this step limit moved them by 0.12% at most
+POWER_STEP = "0.1n"
+
 
 def common(supplies=STEADY_SUPPLIES):
     loads = "\n".join(f"xload{b} dout{b} doutb{b} supply 0 next_stage" for b in range(BITS))
@@ -797,54 +801,100 @@ def pass_drops(at):
     return "\n".join(lines)
 
 
+# each traffic is a list of cycle pairs: a write of (word, data), then a read of (word, data)
+# with din complemented in the read cycle or, where None, left as written
+QUIET = [((2, 0x5555), (0, 0x5555), None), ((2, 0xAAAA), (1, 0xAAAA), None)]
+BUSY_WORDS = [0, 15, 5]
+POWER_PAIRS = 6
+
+
+def busy_traffic(pairs):
+    """Words 0, 15 and 5 in turn, each written with the complement of what it holds and read back,
+    so that every write flips its word and every read toggles every dout bit."""
+    traffic = []
+    for k in range(pairs):
+        data = 0x5555 if k % 2 == 0 else 0xAAAA
+        word = BUSY_WORDS[k % len(BUSY_WORDS)]
+        traffic.append(((word, data), (word, data), data ^ 0xFFFF))
+    return traffic
+
+
+def run_traffic(host, edge, traffic, reads):
+    for (write_word, write_data), (read_word, read_data), din in traffic:
+        host.access(edge, True, write_word, write_data)
+        host.access(edge + PERIOD, False, read_word)
+        if din is not None:
+            host.launch(edge, **host.data(din))
+        reads.append((edge + PERIOD, read_data))
+        edge += 2 * PERIOD
+    return edge
+
+
+def power_window(name, start, end):
+    return "\n".join([
+        f"meas tran {name}_vdd_current avg i(vdd) from={start:.3f}n to={end:.3f}n",
+        f"meas tran {name}_vdda_current avg i(vdda) from={start:.3f}n to={end:.3f}n",
+        f"meas tran {name}_power avg macro_power from={start:.3f}n to={end:.3f}n",
+    ])
+
+
 def power_bench():
-    """Alternating reads and writes of alternating data at 200 MHz."""
-    host = Host()
+    """Alternating reads and writes of alternating data at 200 MHz, first with two words read in
+    turn and a third written between them, then with busier addresses."""
+    host = Host(launch=PERIOD / 2)
     ics = active_start(host)
+    reads = []
+
+    # words 0 and 1 take the data that the quiet traffic reads, and its first pair sets dout. Each
+    # window ends at a rising edge whose inputs the traffic's next pair has launched, as in
+    # the windows' own pairs
     edge = 5.0
     host.access(edge, True, 0, 0x5555)
     host.access(edge + PERIOD, True, 1, 0xAAAA)
-    start = edge + 2 * PERIOD
-    cycles = 16
-    reads = []
-    for k in range(cycles):
-        at = start + k * PERIOD
-        if k % 2 == 0:
-            host.access(at, True, 2, 0x5555 if k % 4 == 0 else 0xAAAA)
-        else:
-            word = 0 if k % 4 == 1 else 1
-            host.access(at, False, word)
-            reads.append((at, 0x5555 if word == 0 else 0xAAAA))
-    end = start + cycles * PERIOD
-    host.launch(end - PERIOD, en=0)
-    host.clock(5.0, int((end - 5.0) / PERIOD) + 1)
+    quiet = QUIET * (POWER_PAIRS // 2 + 1)
+    quiet_start = run_traffic(host, edge + 2 * PERIOD, quiet[:1], reads)
+    quiet_end = run_traffic(host, quiet_start, quiet[1:POWER_PAIRS + 1], reads)
+    edge = run_traffic(host, quiet_end, quiet[POWER_PAIRS + 1:POWER_PAIRS + 2], reads)
+
+    # the busy traffic's first visit to each word sets it
+    busy = busy_traffic(len(BUSY_WORDS) + POWER_PAIRS + 1)
+    busy_start = run_traffic(host, edge, busy[:len(BUSY_WORDS)], reads)
+    busy_end = run_traffic(host, busy_start, busy[len(BUSY_WORDS):-1], reads)
+    (word, data), _, _ = busy[-1]
+    host.access(busy_end, True, word, data)
+    stop = host.clock(5.0, int((busy_end - 5.0) / PERIOD) + 1) + 0.5
     text = f"""solsleepram power: alternating reads and writes of alternating data at 200 MHz
 {HEADER}
 
 {common()}
-* host
+* host: inputs leave at the falling edge before the edge that takes them
 {host.sources()}
 
 * operating point in the active state with the checkerboard stored
 {ics}
 {nodesets(CHECKER)}
 
+* each window holds whole cycle pairs in which every write flips its word and every read
+* toggles every dout bit
 .control
 {CONTROL}
+{TIMING}
 save v(supply) v(vdd) v(vdda) i(vdd) i(vdda) {dout_probes()}
-tran 0.2n {end + 1.0:.1f}n 0 2n
+tran 0.2n {stop:.1f}n 0 {POWER_STEP}
 let supply = v(supply)[0]
 let macro_power = -(v(vdd) * i(vdd) + v(vdda) * i(vdda))
-meas tran vdd_current avg i(vdd) from={start:.3f}n to={end:.3f}n
-meas tran vdda_current avg i(vdda) from={start:.3f}n to={end:.3f}n
-meas tran power_w avg macro_power from={start:.3f}n to={end:.3f}n
-let total_mw = 1e3 * power_w
-let vdd_mw = -1e3 * supply * vdd_current
-let vdda_mw = -1e3 * supply * vdda_current
+{power_window("quiet", quiet_start, quiet_end)}
+{power_window("busy", busy_start, busy_end)}
+let total_mw = 1e3 * quiet_power
+let vdd_mw = -1e3 * supply * quiet_vdd_current
+let vdda_mw = -1e3 * supply * quiet_vdda_current
+let busy_mw = 1e3 * busy_power
+let busy_vdd_mw = -1e3 * supply * busy_vdd_current
+let busy_vdda_mw = -1e3 * supply * busy_vdda_current
 {read_checks(reads, "read_errors")}
 echo "read_errors = $&read_errors"
 if read_errors = 0
-{echo(["total_mw", "vdd_mw", "vdda_mw"])}
+{echo(["total_mw", "vdd_mw", "vdda_mw", "busy_mw", "busy_vdd_mw", "busy_vdda_mw"])}
 end
 .endc
 .end

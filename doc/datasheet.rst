@@ -59,6 +59,9 @@ sf     sf      1.62 V  0 C         typical
 fs     fs      1.62 V  85 C        typical
 ====== ======= ======= =========== =======
 
+The macro contains no PDK resistor or capacitor and its wire capacitances are fixed, so the
+wire RC setting changes no figure.
+
 Pins
 ----
 
@@ -118,8 +121,9 @@ While ``sae`` is high the sense amplifier's outputs drive ``dout`` directly, thr
 on the set gate's output and an nfet stack on ``rd0`` and ``sae``. The output latch takes
 the same bit and holds ``dout`` through a weak gate until the next read. In a write the driver
 pulls ``bl`` or ``blb`` low once the precharge is off, and the wordline stays on until the
-falling edge. The sense amplifier's pass devices stay cut through a write until the
-precharge is back on. At the falling edge the bitlines precharge and equalize.
+falling edge. The sense amplifier's pass devices stay cut from ``sae`` until the precharge
+is back on and through every write, so a write that follows a read keeps them cut. At the
+falling edge the bitlines precharge and equalize.
 
 .. image:: read_waveform.png
    :alt: read of word 12 at ss
@@ -251,6 +255,9 @@ fs, 85 C      ``macro``                  0.570 mA     0.897 mA     extracted col
 tt, 27 C      ``startup``, after reset   0.860 mA     1.385 mA     extracted column
 ff, 85 C      ``startup``, after reset   0.795 mA     2.002 mA     extracted column
 ============= ========================== ============ ============ =============================
+
+The ``macro`` rows are for a wake about 1 us after entry. A wake from the settled sleep point
+can draw more, and the ``wake`` bench covers ss only.
 
 The ``startup`` bench's window begins at the end of its supply ramp and ends at the edge
 that accepts the first access, so its ``vdd`` peak includes the first clock edges after

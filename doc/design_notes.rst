@@ -1082,11 +1082,13 @@ Sequencer flow with the pins registered
 Cut released after ``sae`` (F18)
    ``cut`` was released from ``sae_b``, one gate ahead of ``sae``, so the bitline pass
    devices reopened while the sense latch's tail still conducted, and the low bitline drained
-   through the latch after the falling edge. ``cut`` is now a NAND4 of ``sae_b``, ``sae_n``,
-   ``sleep_b`` and ``wcut_b``, where ``sae_n`` comes from an inverter on ``sae`` skewed low
-   (0.84 um nfet, 0.42 um pfet). It still rises with ``sae_b`` and falls only once ``sae``
-   is near ground. The NAND4's pull-ups on ``sae_n`` and ``sleep_b`` are 0.42 um, since
-   neither edge is timed, while those on ``sae_b`` and ``wcut_b`` keep 3 um.
+   through the latch after the falling edge. ``cut`` became a NAND4 of ``sae_b``, ``sae_n``,
+   ``sleep_b`` and ``wcut_b``, where ``sae_n`` came from an inverter on ``sae`` skewed low
+   (0.84 um nfet, 0.42 um pfet), so it rose with ``sae_b`` and fell only once ``sae`` was
+   near ground. The NAND4's pull-ups on its second and third inputs are 0.42 um, since
+   neither edge is timed, while the other two keep 3 um. The cut keeper (below, "Active
+   power over every address sequence") has since taken the place of ``sae_n`` and holds the
+   cut until the precharge is back on.
 
    The ``read`` bench now also prints ``restore_mv``, the low bitline's lowest level below
    ``vdda`` over the whole cycle, which the precharge has to restore. ``signoff sim`` of
@@ -1526,6 +1528,81 @@ Leakage with ``vdd`` below ``vdda``
    10.26% and 14.09% with ``vdd`` at 1.88 V (114 s). The ``vdda`` level now comes from
    ``sb`` in two stages, each with its input low or at ``vdda`` in sleep, and the start
    gate, which drives nfets only, runs on ``vdd``: 8.86% and 6.79% (126 s).
+
+Active power over every address sequence
+----------------------------------------
+
+The power budget names no addresses, so it holds for every address sequence of
+alternating reads and writes. The ``power`` bench runs two traffics in one transient,
+each after cycle pairs that set its words and ``dout``: words 0 and 1 read in turn with
+word 2 written between them (row ``power``), and words 0, 15 and 5 in turn, each written
+with the complement of what it holds and read back with ``din`` complemented in the read
+cycle (row ``power_busy``). Inputs leave the host at the falling edge before the edge
+that takes them. Each window holds six cycle pairs in which every write flips its word and
+every read toggles every ``dout`` bit, and ends at an edge whose inputs the traffic's next
+pair has launched.
+
+The windows' averages move with ngspice's time-step control more than with the step
+limit. Hand runs of the deck at tt, on the circuit before the cut keeper below:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - ``power``
+     - ``power_busy``
+   * - default ``trtol`` of 7, step limit 2 ns or 1 ns
+     - 1.0066 mW
+     - 1.0080 mW
+   * - the same, 0.1 ns
+     - 1.0074 mW
+     - 1.0084 mW
+   * - the same, 0.05 ns
+     - 1.0019 mW
+     - 1.0020 mW
+   * - ``trtol=1``, 2 ns
+     - 0.9985 mW
+     - 1.0004 mW
+   * - ``trtol=1``, 0.1 ns
+     - 0.9991 mW
+     - 1.0002 mW
+   * - ``trtol=1``, 0.05 ns
+     - 1.0003 mW
+     - 1.0003 mW
+   * - ``reltol=1e-4``, ``trtol=1``, 2 ns
+     - 0.9987 mW
+     - 0.9987 mW
+
+The bench integrates at ``trtol=1`` with a 0.1 ns step limit, where halving the limit
+moved the figures by 0.12% at most. Both traffics then drew 1.000 mW within 0.15%, so
+the macro met its budget with no margin for any address sequence.
+
+Cut keeper
+   A hand run of the same deck with each block's supply pins on a 0 V source of its own
+   (``trtol=1``, 0.1 ns) put 247 uW in the columns' precharge, 206 uW in the columns on
+   ``vdd``, 70 uW in the 16 ``din`` latches and 374 uW in the decoder and control. The
+   largest share there, 51 uW, was the bitline pass cut. ``cut`` carries the gates of the
+   32 pass pfets with their wire, about 90 fF, and it swung twice a cycle pair: with
+   ``sae`` in the read, and through the write, which needs its sense nodes off the driven
+   bitline. A keeper, a NAND3 of ``cut``, ``pre_b`` and ``iso_b``, now holds the cut from a
+   read's ``sae`` until the precharge is back on, and the latched write access holds it
+   from there, so a write that follows a read costs no swing of its own. A read still
+   finds the cut low, since nothing holds it once the precharge is on and the next access
+   is a read. The keeper is off while ``iso`` is high, so at wake the cut falls with
+   ``sleep`` as before. Its NAND4 keeps the input order of the one it replaced: with
+   ``sleep_b`` on a 3 um pull-up and the write access on a 0.42 um one, ``wake_recovery`` at
+   ss, 0 C read 3.288 ns against 3.251 ns with the order kept.
+
+   The same hand run with the keeper put the cut at 28 uW and the whole macro at 0.9715 mW,
+   0.657 mW from ``vdd`` and 0.315 mW from ``vdda``; the columns' precharge fell by 6 uW as
+   well, since the sense node that a read leaves at 0 V is restored once a pair. ``signoff
+   sim`` at tt read 0.9715 mW for both traffics. Beside it, ``signoff sim`` read at ss,
+   0 and 85 C: ``read`` 1.4721 and 1.4715 ns, ``wake`` 16.27 ns, ``wake_recovery`` 3.251
+   and 3.239 ns, ``wake_inrush`` 0.837 mA; ``sense_offset`` with 30 samples a smallest
+   ``sense_margin`` of 133.1 mV and a ``sense_margin_spread`` of 60.7 mV at 0 C (135.0 and
+   61.2 mV before) and 225.6 and 137.7 mV at sf, 0 C; no wrong bit in ``setup`` and
+   ``hold``, and every row of ``macro`` at all five corners. The ``wake`` bench at ff,
+   1.98 V, 0 C still peaks at 1.218 mA (``signoff/pending``).
 
 Crossings
 ---------

@@ -6,7 +6,8 @@ a second reading of the plan and the specification added five cases (R1 to R5). 
 simulation was run in either review. The first cut was then reviewed against the
 specification with short simulations at single corners, which found F1 to F8, and the
 signed-off macro was reviewed the same way, which found F9 to F16, and so was the read
-path with the sequencer as cells, which found F17 to F20. The table
+path with the sequencer as cells, which found F17 to F20. Runs of the landed macro found
+F21 and F22. The table
 keeps each finding, the fix taken, and the bench or test that now covers it. Bench names refer to
 ``signoff/solsleepram.toml``; the figures of the runs are in the README and in
 :doc:`design_notes`.
@@ -306,7 +307,8 @@ keeps each finding, the fix taken, and the bench or test that now covers it. Ben
        reopened while the latch's tail conducted and the low bitline drained further after
        the falling edge.
      - low
-     - ``cut`` falls only once ``sae`` has fallen (a NAND4 with an inverter of ``sae``).
+     - ``cut`` falls only once ``sae`` has fallen; the cut keeper (F21) now holds it until
+       the precharge is back on.
      - ``read`` at ff prints ``restore_mv``; ``power`` at tt
    * - F19
      - The decoder spines ``wloff`` and ``wlvdd`` carried no wire estimate.
@@ -319,3 +321,16 @@ keeps each finding, the fix taken, and the bench or test that now covers it. Ben
      - low
      - The ``read`` bench's first access is a write, and its rising read follows it.
      - ``read_access`` and ``read_access_fast`` at ss, 0 and 85 C
+   * - F21
+     - Words 0, 15 and 5 in turn drew 1.009 mW at tt, and the ``power`` window averaged in
+       quieter pairs.
+     - low
+     - Windows of flipping pairs at ``trtol=1``; a keeper holds ``cut`` from a read into a
+       following write.
+     - ``power`` and ``power_busy`` at tt
+   * - F22
+     - The datasheet implied that wire RC and the ``macro`` wake rows bound figures they do
+       not.
+     - low
+     - Notes under the corner and in-rush tables; the power paragraph names its traffics.
+     - the datasheet

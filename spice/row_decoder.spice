@@ -153,15 +153,13 @@ xsae2 sae_b sae vdd vss rd_inv wn=3 wp=6
 * the array is drawn in the columns and comes with their extraction
 csaew sae vss 5f
 
-* bitline pass cut at sense, in sleep and in a write
-* hold the cut through a write until the precharge is back on, so that the sense nodes do not
-* follow the driven bitline down and leave the sense outputs' inverters near mid-rail
-xwcut wracc pre_b wcut_b vdd vss rd_nand2 wn=0.42 wp=0.42
-* the cut rises with sae_b but is released only once sae itself has fallen, so that the pass
-* devices do not reopen while the latch's tail still conducts; the sae inverter is skewed low
-* (weak pull-up) so that sae_n rises only as sae nears ground
-xsaen sae sae_n vdd vss rd_inv wn=0.84 wp=0.42
-xcut sae_b sae_n sleep_b wcut_b cut vdd vss rd_nand4 wn=2 wp=3 wpslow=0.42
+* bitline pass cut at sense, through a write and in sleep
+* a write needs the cut, or its sense nodes follow the driven bitline down and leave the sense
+* outputs' inverters near mid-rail. The keeper holds the cut from a read's sae until the
+* precharge is back on, and a latched write holds it from then on, so a write after a read
+* costs no second swing. The keeper is off while isolated, so the cut falls at wake with sleep
+xkeep cut pre_b iso_b keep_b vdd vss rd_nand3 wn=0.42 wp=0.42
+xcut sae_b keep_b sleep_b wracc_b cut vdd vss rd_nand4 wn=2 wp=3 wpslow=0.42
 * estimate: 5 fF for the undrawn run from the decoder to the first column; the run across
 * the array is drawn in the columns and comes with their extraction
 ccutw cut vss 5f
